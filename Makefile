@@ -1,0 +1,42 @@
+# EMBER-SCALP: `make` characterises the channel at tt with the trim procedure, `make test` is CI's test command
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CHANNEL_BENCHES := ac tran power ota stab
+
+.PHONY: all characterise setup netlists gmid unit signoff test crossings clean
+
+all: characterise
+
+setup:
+	@command -v ngspice >/dev/null || { apt-get update && apt-get install -y ngspice; }
+	@command -v $(SIGNOFF) >/dev/null || { echo "error: the signoff command is not installed"; exit 1; }
+	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest
+
+# generated netlists, typed out by their committed scripts
+netlists:
+	$(PYTHON) circuit/ember_ota_gen.py
+	$(PYTHON) circuit/ember_dac_gen.py
+	$(PYTHON) circuit/ember_cmref_gen.py
+
+gmid:
+	$(PYTHON) gmid/gmid.py
+
+characterise: setup netlists
+	$(SIGNOFF) sim signoff/ember.toml trim --corner tt
+	@for bench in $(CHANNEL_BENCHES); do $(SIGNOFF) sim signoff/ember.toml $$bench --corner tt || exit 1; done
+
+unit: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup netlists
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+
+test: unit signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,78 @@
+"""Short tests of the measurement scripts that the channel decks source."""
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+FIGURE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def run(case):
+    """Figures that a case deck prints, and its whole output."""
+    result = subprocess.run(["ngspice", "-b", str(CASES / case)], cwd=ROOT, capture_output=True,
+                            text=True, timeout=120)
+    output = result.stdout + result.stderr
+    figures = {}
+    for line in output.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures, output
+
+
+# Tone: gain and phase from a single-bin DFT
+
+def test_tone_gain_and_phase():
+    figures, _ = run("tone_40db_plus30.sp")
+    assert figures["gain_db"] == pytest.approx(40.0, abs=0.05)
+    assert figures["phase_deg"] == pytest.approx(30.0, abs=0.5)
+
+
+def test_tone_double_amplitude_and_opposite_phase():
+    figures, _ = run("tone_46db_minus150.sp")
+    assert figures["gain_db"] == pytest.approx(46.02, abs=0.05)
+    assert figures["phase_deg"] == pytest.approx(-150.0, abs=0.5)
+
+
+def test_tone_without_out_prints_no_gain():
+    figures, output = run("tone_missing_out.sp")
+    assert "gain_db" not in figures
+    assert "Error" in output
+
+
+# Overshoot: both step directions against the late value
+
+def test_overshoot_of_a_rising_step():
+    figures, _ = run("overshoot_up_10pct.sp")
+    assert figures["amp_step_mv"] == pytest.approx(10.0, rel=0.01)
+    assert figures["amp_overshoot_pct"] == pytest.approx(10.0, abs=0.2)
+
+
+def test_overshoot_of_a_falling_step():
+    figures, _ = run("overshoot_down_20pct.sp")
+    assert figures["amp_step_mv"] == pytest.approx(-10.0, rel=0.01)
+    assert figures["amp_overshoot_pct"] == pytest.approx(20.0, abs=0.2)
+
+
+def test_flat_signal_stops_with_an_error():
+    figures, output = run("overshoot_no_step.sp")
+    assert "amp_overshoot_pct" not in figures
+    assert "error:" in output
+
+
+# Band: both corners of a known band-pass, on the right edges
+
+def test_band_corners():
+    figures, _ = run("band_0p5_150.sp")
+    assert figures["gain_db"] == pytest.approx(39.92, abs=0.05)
+    assert figures["f_low_hz"] == pytest.approx(0.5, rel=0.03)
+    assert figures["f_high_hz"] == pytest.approx(150.0, rel=0.03)
+
+
+def test_missing_lower_corner_prints_none():
+    figures, output = run("band_low_pass_only.sp")
+    assert "f_low_hz" not in figures
+    assert "failed" in output

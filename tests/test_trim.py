@@ -1,0 +1,193 @@
+"""Short tests of the trim procedure's own measurement code."""
+import io
+import math
+import os
+import stat
+import sys
+from contextlib import redirect_stdout
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "trim"))
+import bench  # noqa: E402
+from ember_trim import (Channel, TrimError, corner_frequency, parse_table,  # noqa: E402
+                        parse_value, search_code, trim)
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def low_pass(corner_hz, gain_db=40.0):
+    frequencies = [10 * 10 ** (k / 40) for k in range(0, 95)]
+    return frequencies, [gain_db - 10 * math.log10(1 + (f / corner_hz) ** 2) for f in frequencies]
+
+
+# Corner frequency
+
+def test_first_order_corner_is_found():
+    frequencies, gains = low_pass(150.0)
+    assert corner_frequency(frequencies, gains) == pytest.approx(150.0, rel=0.01)
+
+
+def test_corner_tracks_a_factor_of_two():
+    frequencies, gains = low_pass(300.0)
+    assert corner_frequency(frequencies, gains) == pytest.approx(300.0, rel=0.01)
+
+
+def test_rising_edge_is_not_taken_for_the_upper_corner():
+    frequencies = [10 * 10 ** (k / 40) for k in range(0, 95)]
+    high_pass = [40.0 - 10 * math.log10(1 + (150.0 / f) ** 2) for f in frequencies]
+    with pytest.raises(TrimError):
+        corner_frequency(frequencies, high_pass)
+
+
+def test_reference_level_sets_the_corner():
+    frequencies, gains = low_pass(150.0)
+    shifted = corner_frequency(frequencies, gains, reference_db=41.0)
+    assert shifted < 150.0
+
+
+def test_sweep_without_crossing_fails():
+    frequencies, gains = low_pass(1e6)
+    with pytest.raises(TrimError):
+        corner_frequency(frequencies, gains)
+
+
+# Code search
+
+def linear_law(answer):
+    """150 Hz drop of 3 dB exactly at the fractional code `answer`, 0.4 dB a code."""
+    return lambda code: 3.0 + 0.4 * (answer - code)
+
+
+@pytest.mark.parametrize("answer, expected", [(0.2, 0), (-3.0, 0), (6.6, 7), (6.4, 6), (14.7, 15), (20.0, 15)])
+def test_search_from_both_ends(answer, expected):
+    code, drops = search_code(linear_law(answer))
+    assert code == expected
+    assert len(drops) <= 6
+
+
+def test_law_running_the_wrong_way_fails():
+    with pytest.raises(TrimError):
+        search_code(lambda code: 3.0 + 0.4 * (code - 7.5))
+
+
+# Output parsing
+
+def test_value_is_read():
+    lines = (CASES / "ngspice_print_ok.txt").read_text().splitlines()
+    assert parse_value(lines, "vdb(out)") == pytest.approx(39.87654)
+
+
+@pytest.mark.parametrize("name", ["ngspice_print_missing.txt", "ngspice_print_garbled.txt",
+                                  "ngspice_print_twice.txt"])
+def test_bad_value_fails(name):
+    lines = (CASES / name).read_text().splitlines()
+    with pytest.raises(TrimError):
+        parse_value(lines, "vdb(out)")
+
+
+def test_table_is_read():
+    lines = (CASES / "ngspice_table_ok.txt").read_text().splitlines()
+    rows = parse_table(lines, 2)
+    assert rows[0] == (10.0, 39.9)
+    assert rows[-1][0] == pytest.approx(1000.0)
+
+
+def test_empty_table_fails():
+    with pytest.raises(TrimError):
+        parse_table(["Index   frequency   vdb(out)", "no rows here"], 2)
+
+
+# A failed simulation writes no code
+
+class ScriptedSession:
+    """Answers `print vdb(out)` from a script of lines, everything else with nothing."""
+
+    def __init__(self, gain_lines):
+        self.gain_lines = list(gain_lines)
+        self.commands = []
+
+    def command(self, text):
+        self.commands.append(text)
+        if text.startswith("print v("):
+            node = text.split()[1]
+            return [f"{node} = 8.1e-01"]
+        if text == "print vdb(out)":
+            return list(self.gain_lines.pop(0)) if self.gain_lines else []
+        return []
+
+    def value(self, expression):
+        return parse_value(self.command(f"print {expression}"), expression)
+
+
+TWO_TONES = ["0\t2.000000e+01\t3.990000e+01", "1\t8.500000e+01\t3.900000e+01",
+             "2\t1.500000e+02\t3.700000e+01"]
+
+
+def test_two_tones_give_the_drop():
+    session = ScriptedSession([TWO_TONES])
+    assert Channel(session).drop_db(5) == pytest.approx(2.9)
+    assert "alter vt0 dc=1.8" in session.commands and "alter vt2 dc=1.8" in session.commands
+
+
+def test_garbled_gain_stops_the_search():
+    garbled = [TWO_TONES[0], "1\t8.5e+01\t###", TWO_TONES[2]]
+    session = ScriptedSession([TWO_TONES, garbled, garbled])
+    with pytest.raises(TrimError):
+        trim(Channel(session), 50e-9)
+
+
+def fake_ngspice(tmp_path, body):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text("#!/bin/sh\n" + body)
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+    return folder
+
+
+def run_bench(tmp_path, monkeypatch, ngspice_body):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "netlist.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* netlist\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    folder = fake_ngspice(tmp_path, ngspice_body)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    printed = io.StringIO()
+    with redirect_stdout(printed):
+        status = bench.main()
+    return status, printed.getvalue()
+
+
+def test_crashed_ngspice_fails_with_no_code(tmp_path, monkeypatch):
+    status, printed = run_bench(tmp_path, monkeypatch, "exit 3\n")
+    assert status != 0
+    assert "error: trim:" in printed
+    assert "code_i" not in printed
+
+
+def test_ngspice_error_fails_with_no_code(tmp_path, monkeypatch):
+    body = ('while read line; do\n'
+            '  case "$line" in\n'
+            '    "echo "*) echo "${line#echo }" ;;\n'
+            '    "op") echo "Error: no convergence in operating point" ;;\n'
+            '    "quit") exit 0 ;;\n'
+            '  esac\n'
+            'done\n')
+    status, printed = run_bench(tmp_path, monkeypatch, body)
+    assert status != 0
+    assert "no convergence" in printed
+    assert "code_i" not in printed
+
+
+def test_missing_header_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    printed = io.StringIO()
+    with redirect_stdout(printed):
+        assert bench.main() != 0
+    assert "code_i" not in printed.getvalue()
