@@ -1,0 +1,113 @@
+Design notes
+============
+
+Each entry is a design failure met while building the channel, with its cause and the fix.
+Attempts are numbered within each block. Figures come from schematic runs (``signoff sim``
+on the named bench) unless a line says otherwise.
+
+OTA (``ember_ota``)
+-------------------
+
+1. Devices of L = 40 um gave "could not find a valid modelname". The combined models that
+   signoff loads stop at L = 20.2 um for ``nfet_01v8`` and ``pfet_01v8_lvt``. Long devices are
+   now series stacks of L = 20 um or less.
+2. Gain was 58 dB and Gm 1.78 uS in ``blk_ota``. The NMOS cascode bias diode (0.42/20 at 25 nA)
+   sat too low and the output mirrors were in triode. The diode became a stack of long devices.
+3. Integrated input noise was 12.4 uVrms. The NMOS mirrors (0.8/20 at gm/ID 11) gave about
+   6 uV of flicker each. They became stacks of five 1.7/20 devices at gm/ID 7.7, for 3.2 uVrms.
+4. The ss runs stopped on ``nfet_01v8`` 0.42/20 with "Pclm = -0.0043 is not positive". W = 0.5
+   is used for every long narrow NMOS (the DAC met the same trap).
+5. Gm was 12 % below B gm1. The mirrors were at the edge of saturation and the pair had 0.17 V of
+   Vsd. The cascode bias was raised and the pair widened.
+6. The PMOS mirror went into triode once its cascodes moved to L = 8. Its bias diode became a
+   stack of 0.5/20 devices.
+7. Thermal noise was 136 nV/rtHz with a single 3/20 PMOS mirror. A 3/40 stack gave 131 nV/rtHz,
+   against the 130 nV/rtHz budget.
+8. In the assembled channel the inputs sat 170 mV (tt) to 270 mV (ss_cold) below vcm, because
+   junction leakage of the floating nodes flowed through the pseudoresistors (see below). The
+   pair left saturation, the upper corner fell from about 145 Hz to 87 Hz at tt, and the gain
+   fell to 32 dB at ff_hot (``ac``). The pair's n-wells now sit on vdd, which adds about 0.25 V
+   of Vsg through body effect, and the NMOS loads and mirrors are ``nfet_01v8_lvt`` stacks at
+   gm/ID 9. ``blk_ota`` now holds every device in its region from vcm - 0.30 V to
+   vcm + 0.05 V of input common mode at all four corners.
+9. With the pair's wells on vdd, Cp rose to 2.49 pF. The pair went from 100 um to 60 um wide a
+   unit, for Cp 1.50 pF and Gm 2.72 uS at tt.
+10. The PMOS mirror left saturation once its gm/ID was lowered for noise, and the vbpc sink
+    went into triode at 380 nA and 1.62 V. The vbpc diode became a 12-device stack, and the NMOS
+    cascodes became low-Vt devices biased from a standard-Vt diode, so that the Vt difference
+    sets the mirror's margin.
+11. Gain at the top of the swing was 77.7 dB at ss_hot. A 4/80 PMOS mirror and 8/16 cascodes
+    raised it to 86.8 dB.
+
+Bias DAC and common-mode reference
+----------------------------------
+
+1. Units of L = 100 um gave "could not find a valid modelname" (the 20.2 um limit above).
+   Each unit is a stack of fourteen 0.5/20 devices.
+2. The input diode built from wider stacks gave a gain of 1.000 at tt and 1.023 at ss_cold,
+   because narrow-width effects differ. The diode now uses exactly the unit geometry (five
+   unit stacks and one stack of 39 segments, 5.359 units against 21.43/4 = 5.357).
+3. The follower with an lvt PMOS load left 3.7 mV of systematic error at tt and 5.5 mV at
+   ff_hot. A standard-Vt load puts the diode node near vcm, and the error is now at most 1.1 mV.
+4. ``res_xhigh_po`` makes almost no noise in ngspice (1.3 % of 4kTR), because its body is a
+   voltage-dependent behavioural resistor. ``blk_cmref`` injects the divider's noise itself and
+   prints the model's own share. The channel's ``.noise`` therefore leaves the divider noise
+   out, which is small because the pseudoresistor and Cin filter vcm at millihertz.
+5. ``ibias`` and ``vbn`` are one net with two ports, which a subcircuit cannot short without an
+   element, so a ``res_generic_po`` strap joins them.
+
+Pseudoresistor and fast-settle switch
+-------------------------------------
+
+1. A single-finger pair gave only 1.2 Tohm at ff_hot. The drain-to-well junction of the middle
+   node sets R near 0 V, through its oxide-isolated edge (``jsws``). Two fingers with a shared
+   centre drain gave 2.12 Tohm, still under the 2.2 Tohm budget.
+2. ``nf = 2`` with ``w = 0.42`` stopped BSIM4, because w is the total width. W is 0.84.
+3. In the channel the floating nodes xp and xn settled 170 to 270 mV below vcm: 77 fA at 70 C
+   (27 fA from the floating well, 50 fA from the settle switch's n+ junction) must flow through
+   the pseudoresistor, whose own zero-bias current comes from the same kind of junction. At
+   that bias its incremental resistance was about a third of its zero-bias value, and a
+   floating-node testbench gave 0.71 Hz at ff_hot with Cf = 175 fF against the limit of 0.5 Hz.
+4. Attempt 1 at the leakage: sources and one shared well on the middle node, a PMOS switch in
+   the same well, symmetric. 1.67 Tohm at ff_hot (0.545 Hz). It cannot pass, because two
+   isolated-edge junctions cap R near 2.1 Tohm.
+5. Attempt 2: a p+ junction to vdd on the middle node to reverse-bias the driven half. It
+   over-injects at 27 C, because the kit's pfet junction leaks 4.4 fA there against 0.54 fA for
+   the nfet junction and 0.13 fA for the well diode, so the compensation does not track.
+   Rejected. (``diode_pd2nw_05v5`` gives exactly zero current with its anode off ground, so it
+   could not serve either.)
+6. Attempt 3: the floating-node half and the switch as annular-gate devices enclosing the
+   floating node. An enclosed drain has no isolated edge. 106 Tohm at ff_hot, shift 11 mV.
+7. The present design: as attempt 3, with the switch in its own well on the driven end and a
+   plain device for the driven half. R at the node's own operating point is 57.7 Tohm at
+   ff_hot (0.016 Hz) and the node sits 7 to 25 mV below vcm. The price is an asymmetric I-V
+   (27 % at 0.1 V at ff_hot), which misses the architecture's "symmetric I-V" budget. The
+   specification's rows do not depend on it at the signal levels of EEG, but a large overload
+   will rectify, and the settle switch is then the way back.
+8. The settle switch's ports became ``a b settle vdd vss`` for its gate inverter, and
+   ``ember_pseudo`` gained ``vss`` for its well diode. The top cell follows.
+
+Testbenches and the trim procedure
+----------------------------------
+
+1. The first ``ota`` deck found the DC gain from a 301-point sweep, and every point needed gmin
+   stepping (4 to 10 minutes a corner). The deck now closes a unity loop to find the offset and
+   opens it for a five-point sweep 1 uV apart (98.9 dB at tt, the same as the long sweep).
+2. The first ``stab`` deck ran past signoff's 30-minute time-out with a 5 us maximum step. A
+   20 us step gives 15 s a run and the same overshoot figures.
+3. With abstol at 1e-18 and default iteration limits, the channel's op fell back to the
+   transient op at tt, 0 C. ``bench/chan_fixture.spice`` sets abstol to 1e-17 and itl1 to 1000.
+4. With the enclosed-drain pseudoresistor the op still fails at 0 C with a 1.7 to 1.8 V supply
+   (tt and ss), while every signoff corner converges. Sparse 1.3 loses its pivots on the
+   floating nodes there and KLU converges, while at 27 C, 1.62 V the opposite happens, and from
+   a poor start either solver can land on a point 270 mV off the loop's linear point. The trim
+   procedure therefore retries from a reset circuit with the other solver, and keeps only an op
+   that passes the linear-point check. The channel decks keep Sparse 1.3 at their corners.
+5. While the old pseudoresistor was in place, the decks' xp window was widened to 350 mV below
+   vcm to let the channel run. With the enclosed-drain design xp sits within 25 mV of vcm, and
+   the window is back at the 100 mV of the plan.
+6. ngspice's ``source`` reads a file as a new circuit, so a sourced measurement script replaced
+   the deck's circuit. The scripts under ``bench/measure`` start with ``*ng_script``, which
+   makes them plain command scripts.
+7. The noise plot is not always named ``noise2``. The trim procedure reads ``inoise_total``
+   from the current plot, which is the integrated one after ``noise``.
