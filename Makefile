@@ -36,7 +36,7 @@ signoff: setup netlists
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
-test: unit signoff
+test: signoff unit
 
 clean:
 	rm -rf build
