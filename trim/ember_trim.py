@@ -2,6 +2,7 @@
 import math
 import re
 import subprocess
+import time
 from pathlib import Path
 
 TONE_LOW_HZ = 20.0
@@ -112,6 +113,7 @@ class Ngspice:
 
     def command(self, text):
         self.log.write(f"> {text}\n")
+        started = time.monotonic()
         try:
             self.process.stdin.write(f"{text}\necho {SYNC}\n")
             self.process.stdin.flush()
@@ -125,6 +127,7 @@ class Ngspice:
             line = line.rstrip("\n")
             self.log.write(line + "\n")
             if line.strip() == SYNC:
+                self.log.write(f"# {time.monotonic() - started:.2f} s\n")
                 break
             lines.append(line)
         for line in lines:
