@@ -40,3 +40,14 @@ test: signoff unit
 
 clean:
 	rm -rf build
+
+# crossings of the ranges on each block's own testbench, outside CI; results go to build/crossings.txt
+CROSSINGS := ss_cold ff_hot_low ss_passives_low ff_passives_high
+BLOCK_BENCHES := blk_ota blk_dac blk_cmref blk_pseudo blk_settle blk_caps
+crossings: setup netlists
+	@mkdir -p build
+	@: > build/crossings.txt
+	@for corner in $(CROSSINGS); do for bench in $(BLOCK_BENCHES); do \
+	  $(SIGNOFF) sim bench/crossings.toml $$bench --corner $$corner --samples 0 \
+	    --out build/crossings/$$bench.$$corner 2>&1 | grep "^$$bench" | tee -a build/crossings.txt; \
+	done; done

@@ -26,11 +26,27 @@ switches for power-up and overload recovery.
 
 ## Results
 
-Every figure below is from the schematic (transistors, kit devices, estimated wire loads, no
-layout yet), simulated by `signoff` at the corner named. The corners are tt (1.8 V, 27 C), ss_hot
+Every figure below comes from one `signoff run signoff/ember.toml` on the schematic (transistors,
+kit devices, estimated wire loads, no layout yet), at the corner named. The corners are tt (1.8 V, 27 C), ss_hot
 (1.62 V, 70 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C).
 
-RESULTS_TABLE
+| row | limit | worst | where | least to greatest |
+|---|---|---|---|---|
+| Midband gain at 20 Hz (`ac`) | 38.5 to 40.5 dB | 39.69 dB | tt | 39.32 to 39.69 dB |
+| Lower -3 dB corner (`ac`) | at most 0.5 Hz | 0.0149 Hz | ff_hot | 0.00014 to 0.0149 Hz |
+| Lower corner, 20 mismatch samples (`ac`) | at most 0.5 Hz | 0.0163 Hz | ff_hot | 0.0138 to 0.0163 Hz |
+| Input-referred noise 0.5-150 Hz after trim (`trim`) | at most 6 uVrms | 3.55 uVrms | ff_hot | 3.09 to 3.55 uVrms |
+| Upper corner after trim, 0.7 / 1.0 / 1.3 x (`trim`) | 142.5 to 157.5 Hz | 150.35 / 150.35 / 149.07 Hz | tt | codes 14 / 5 / 0 |
+| Same, 10 mismatch samples each (`trim`) | 142.5 to 157.5 Hz | 146.89 Hz | tt | 146.89 to 152.93 Hz |
+| Upper corner, 27 C code held over 0-70 C, 1.62-1.98 V (`trim`) | 110 to 195 Hz | 162.48 Hz | ff_hot | 142.97 to 162.48 Hz |
+| Transient gain, 10 Hz 1 mVpp (`tran`) | 38.5 to 40.5 dB | 39.75 dB | tt | 39.27 to 39.75 dB |
+| Supply current, bench current included (`power`) | at most 1.4 uA | 0.841 uA | tt | |
+| OTA open-loop DC gain (`ota`) | at least 60 dB | 98.79 dB | ss_cold | 98.79 to 98.86 dB |
+| Overshoot, 100 uV input step (`stab`) | at most 10 % | 1.93 % | ff_hot | 0 to 1.93 % |
+| Overshoot of vcm, 50 mV supply step (`stab`) | at most 10 % | 6.55 % | ff_hot | 3.76 to 6.55 % |
+| Upper corner after trim at every corner, 0.7 x (own row, `trim`) | 142.5 to 157.5 Hz | 140.74 Hz | ss_hot, ss_cold | open |
+| Upper corner after trim at every corner, 1.3 x (own row, `trim`) | 142.5 to 157.5 Hz | 164.63 Hz | ff_hot | open |
+| Model, trim register and its flow | | | | not built yet |
 
 The rows still open are listed, with their reasons, in `signoff/pending`, which CI prints.
 
