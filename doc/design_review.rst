@@ -161,3 +161,45 @@ samples that the rows name.
        go under test.
      - the logic bench, when built
      - Not built yet; the rule is in the pending list.
+
+Crossings of the ranges
+-----------------------
+
+Each block's own testbench was run once outside CI (``make crossings``, configuration
+``bench/crossings.toml``) at the crossings that the ranges allow: slow and cold (ss, 1.62 V,
+0 C), fast and hot at low supply (ff, 1.62 V, 70 C), and the passives against the transistors
+(ss with resistors and capacitors low, ff with them high, both at 1.8 V and 27 C). The figures
+are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 50 38
+
+   * - block
+     - result
+     - action
+   * - ``ember_dac``
+     - Monotonic, law error at most 0.003 % at every crossing.
+     - none
+   * - ``ember_cmref``
+     - vcm within 1.1 mV of 0.45 vdd, overshoot at most 2.2 %.
+     - none
+   * - ``ember_pseudo``
+     - f_low at the floating node's own point at most 0.016 Hz (ff, 1.62 V, 70 C).
+     - none
+   * - ``ember_caps``
+     - Ratio 39.888 to 40.114 dB.
+     - none
+   * - ``ember_ota``
+     - Passes at three crossings. At ff, 1.62 V, 70 C the input pair leaves saturation with
+       I(ib) at 380 nA and the input common mode at vcm - 0.30 V.
+     - Listed, not mended. 380 nA occurs only during the trim search at 27 C and 1.8 V, and
+       with the enclosed-drain pseudoresistor the inputs sit within 25 mV of vcm, so the
+       channel never meets this point. The testbench keeps it as a stress point.
+   * - ``ember_settle``
+     - Passes at three crossings. At ff with the passives high (1.8 V, 27 C) the testbench's op
+       falls back to the transient op with Sparse 1.3 and stops on its check; with KLU it
+       converges (shift -3.5 mV, settling 83 us), while KLU fails at tt instead.
+     - Listed: a solver failure on the femtoampere node, not a circuit failure (design notes,
+       testbenches 4). The trim procedure retries with the other solver; the block testbench
+       does not.
