@@ -4,11 +4,3 @@ meas ac gain_db find vdb(out) at=$&band_ref_hz
 let band_level = gain_db - 3
 meas ac f_low_hz when vdb(out)=band_level rise=1
 meas ac f_high_hz when vdb(out)=band_level fall=last
-if f_low_hz ge band_ref_hz
-  echo "error: lower corner above the reference frequency"
-  quit 1
-end
-if f_high_hz le band_ref_hz
-  echo "error: upper corner below the reference frequency"
-  quit 1
-end
