@@ -194,7 +194,7 @@ are from the schematic.
      - Passes at three crossings. At ff, 1.62 V, 70 C the input pair leaves saturation with
        I(ib) at 380 nA and the input common mode at vcm - 0.30 V.
      - Listed, not mended. 380 nA occurs only during the trim search at 27 C and 1.8 V, and
-       with the enclosed-drain pseudoresistor the inputs sit within 25 mV of vcm, so the
+       with the enclosed-drain pseudoresistor the inputs sit within 30 mV of vcm, so the
        channel never meets this point. The testbench keeps it as a stress point.
    * - ``ember_settle``
      - Passes at three crossings. At ff with the passives high (1.8 V, 27 C) the testbench's op
