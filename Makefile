@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CHANNEL_BENCHES := ac tran power ota stab
 
-.PHONY: all characterise setup netlists gmid unit signoff test crossings clean
+.PHONY: all characterise setup netlists gmid unit signoff test crossings plots clean
 
 all: characterise
 
@@ -51,3 +51,8 @@ crossings: setup netlists
 	  $(SIGNOFF) sim bench/crossings.toml $$bench --corner $$corner --samples 0 \
 	    --out build/crossings/$$bench.$$corner 2>&1 | grep "^$$bench" | tee -a build/crossings.txt; \
 	done; done
+
+# main curves at tt for the README, written to doc/plots by doc/plots.py
+plots: setup netlists
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) doc/plots.py

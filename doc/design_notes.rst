@@ -90,6 +90,14 @@ Pseudoresistor and fast-settle switch
    will rectify, and the settle switch is then the way back.
 8. The settle switch's ports became ``a b settle vdd vss`` for its gate inverter, and
    ``ember_pseudo`` gained ``vss`` for its well diode. The top cell follows.
+9. The channel's gain has a shelf of about 0.5 dB below the band: 39.30 dB at 0.1 Hz against
+   39.76 dB at 5 Hz at tt (``make plots``, the ``ac`` deck at tt). From a hand estimate, not a
+   device-by-device run, the cause is the pseudoresistor's own capacitance: the annular half's
+   gate sits on the floating node and couples tens of femtofarads to the middle node, which the
+   driven half ties to ``out`` only at low frequency. That is more than the 4 fF budget for
+   parasitics on Cf. The shelf's frequency follows R, so it moves up towards the band when hot,
+   and the gain at 20 Hz is 39.32 dB at ss_hot against 39.69 dB at tt. The gain rows still pass;
+   the shelf is left open.
 
 Testbenches and the trim procedure
 ----------------------------------

@@ -100,7 +100,8 @@ samples that the rows name.
      - At 60 dB of A0 and a 39.5 dB ratio the gain is 38.42 dB at ss_hot.
      - A0 target 80 dB; ratio at least 39.8 dB.
      - ``gain`` at ss_hot; ``ota_gain``; ``blk_caps``
-     - 39.32 dB at ss_hot; capacitor ratio 39.888 dB at the high corner.
+     - 39.32 dB at ss_hot; capacitor ratio 39.888 dB at the high corner. A 0.5 dB shelf below the band,
+       likely from the pseudoresistor's own capacitance, is open (design notes, pseudoresistor 9).
    * - R13
      - high
      - ``inp`` on the inverting node would invert the output and could latch the loop.

@@ -50,6 +50,12 @@ kit devices, estimated wire loads, no layout yet), at the corner named. The corn
 
 The rows still open are listed, with their reasons, in `signoff/pending`, which CI prints.
 
+![Gain from inn at tt](doc/plots/ac_tt.png)
+![Output for a 10 Hz, 1 mVpp input at tt](doc/plots/tran_tt.png)
+
+The plots are made by `make plots` (`doc/plots.py`) from the `ac` and `tran` decks at tt on the
+schematic. The shelf of about 0.5 dB below 1 Hz is discussed in the design notes.
+
 ## Commands
 
     make          # the main job: the channel's typical-corner characterisation, with the trim procedure
@@ -70,7 +76,7 @@ on the pending list.
 | `gmid/` | gm/ID tables of the kit's devices at 27 C, made by `make gmid` |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | own tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | design notes and the design review table |
+| `doc/` | design notes, the design review table, and the plots with their script |
 
 ## Pins of `ember_chan`
 
