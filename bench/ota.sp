@@ -2,18 +2,9 @@ EMBER-SCALP ota: open-loop DC gain with the bias DAC and the reference
 .include circuit/ember_ota.spice
 .include circuit/ember_dac.spice
 .include circuit/ember_cmref.spice
-.param trim_code = 5
 
 vsupply vdd 0 dc {vdd}
-ibench vdd ibias dc 50n
-vt0 t0d 0 dc {vdd*(trim_code - 2*floor(trim_code/2))}
-vt1 t1d 0 dc {vdd*(floor(trim_code/2) - 2*floor(trim_code/4))}
-vt2 t2d 0 dc {vdd*(floor(trim_code/4) - 2*floor(trim_code/8))}
-vt3 t3d 0 dc {vdd*floor(trim_code/8)}
-rt0 t0d t0 10k
-rt1 t1d t1 10k
-rt2 t2d t2 10k
-rt3 t3d t3 10k
+.include bench/tester_pins.spice
 xdac vdd 0 ibias t0 t1 t2 t3 ib vbn ember_dac
 xcmref vdd 0 vbn vcm ember_cmref
 

@@ -43,7 +43,8 @@ XCinn9 xn inn sky130_fd_pr__cap_mim_m3_1 w=31.1 l=31.85
 XCfn xn out sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 XCfp xp vcm sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
-* CL, first cut of 13 units
+* CL, 13 units (26 pF)
+* With Gm at 2.7 uS and Cp near 1.5 pF, this puts f_H at 150 Hz at the nominal code 5.
 XCL0 out vss sky130_fd_pr__cap_mim_m3_1 w=31.1 l=31.85
 XCL1 out vss sky130_fd_pr__cap_mim_m3_1 w=31.1 l=31.85
 XCL2 out vss sky130_fd_pr__cap_mim_m3_1 w=31.1 l=31.85
