@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CHANNEL_BENCHES := ac tran power ota stab
 
-.PHONY: all characterise setup netlists gmid unit signoff test crossings plots clean
+.PHONY: all characterise setup netlists layout layout-ota layout-pseudo layout-settle layout-caps layout-core gmid unit signoff test crossings plots clean
 
 all: characterise
 
@@ -20,6 +20,32 @@ netlists:
 	$(PYTHON) circuit/ember_dac_gen.py
 	$(PYTHON) circuit/ember_cmref_gen.py
 
+# drawn core: one Magic script a leaf, then ember_core, each run in build/layout; GDS goes to build/gds
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+define magic_cell
+	@command -v magic >/dev/null || { echo "error: magic is not installed"; exit 1; }
+	@mkdir -p build/layout build/gds
+	@test -f layout/$(1).tcl || { echo "error: layout/$(1).tcl is missing"; exit 1; }
+	@echo "== magic layout/$(1).tcl"
+	@rm -f build/gds/$(1).gds
+	@(cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/$(1).tcl </dev/null \
+	  > $(1).log 2>&1) || { tail -20 build/layout/$(1).log; exit 1; }
+	@test -s build/gds/$(1).gds || { tail -20 build/layout/$(1).log; echo "error: no GDS for $(1)"; exit 1; }
+endef
+
+layout: $(addprefix layout-,ota pseudo settle caps core)
+
+layout-ota:
+	$(call magic_cell,ember_ota)
+layout-pseudo:
+	$(call magic_cell,ember_pseudo)
+layout-settle:
+	$(call magic_cell,ember_settle)
+layout-caps:
+	$(call magic_cell,ember_caps)
+layout-core: layout-ota layout-pseudo layout-settle layout-caps
+	$(call magic_cell,ember_core)
+
 gmid:
 	$(PYTHON) gmid/gmid.py
 
@@ -30,7 +56,7 @@ characterise: setup netlists
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup netlists
+signoff: setup netlists layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \

@@ -14,8 +14,11 @@ vm_xn xn 0 dc {vcm_dc}
 vm_out out 0 dc {vcm_dc} ac 0
 vm_vcm vcm 0 dc {vcm_dc} ac 0
 vm_vss vss 0 dc 0
+* coarse setting c = 1, the nominal 26 pF
+vc0 c0 0 dc {vdd}
+vc1 c1 0 dc 0
 
-Xcaps inp inn xp xn out vcm vss ember_caps
+Xcaps inp inn xp xn out vcm vss c0 c1 ember_caps
 
 .control
 set num_threads=1

@@ -3,6 +3,7 @@
 .param vcm_dc={0.45*vdd}
 .include circuit/ember_pseudo.spice
 .include circuit/ember_settle.spice
+.include circuit/ember_wells.spice
 
 vdd vdd 0 dc {vdd}
 vcm c 0 dc {vcm_dc}
@@ -13,29 +14,32 @@ vlow low 0 dc 0
 cin x 0 20p
 cgate x 0 2p
 iinj 0 x dc 0 ac 0
-vwell_f subf 0 dc 0
 vsub_sw subsw 0 dc 0
-Xpr_f x c subf ember_pseudo
+Xpr_f x c wf 0 ember_pseudo
 vsw_f x xs dc 0
 Xsw_f xs c low vdd subsw ember_settle
 
 * Same pair with the floating end held at vcm, for R at 0 V and the I-V
 vz z c dc 0 ac 0
-vwell_z subz 0 dc 0
-Xpr_z z c subz ember_pseudo
+Xpr_z z c wz 0 ember_pseudo
+
+* Both wells' junctions to the substrate, as beside the drawn core; their current is read on vwell
+vwell subw 0 dc 0
+Xwells wf wz subw ember_wells
 Xsw_z z c low vdd subsw ember_settle
 
-.nodeset v(x)={vcm_dc} v(xpr_f.mid)={vcm_dc} v(xpr_z.mid)={vcm_dc}
+.nodeset v(x)={vcm_dc} v(wf)={vcm_dc} v(wz)={vcm_dc}
 
 .control
 set num_threads=1
-save x c z vsw_f#branch vz#branch vwell_f#branch vwell_z#branch
+save x c z vsw_f#branch vz#branch vwell#branch
 
 * Operating point of the floating node
 op
 let shift_mv = (v(x) - v(c))*1e3
 let ileak_switch_fa = i(vsw_f)*1e15
-let ileak_well_fa = i(vwell_f)*1e15
+* the two wells sit within millivolts of each other, so each leaks half the total
+let ileak_well_fa = i(vwell)*1e15/2
 set shift_mv = $&shift_mv
 set ileak_switch_fa = $&ileak_switch_fa
 set ileak_well_fa = $&ileak_well_fa

@@ -5,6 +5,7 @@
 .include circuit/ember_settle.spice
 .include circuit/ember_pseudo.spice
 .include circuit/ember_caps.spice
+.include circuit/ember_wells.spice
 
 vcm c 0 dc {vcm_dc}
 vsub vss 0 dc 0
@@ -19,11 +20,12 @@ Xsw sa sb gs vdd vss ember_settle
 
 * Switch open across its pseudoresistor: total R, and the level that leakage gives a floating end
 vtot_a ta c dc 0 ac 0
-Xtot_pr ta c vss ember_pseudo
+Xtot_pr ta c wt vss ember_pseudo
 Xtot_sw ta c low vdd vss ember_settle
-Xfl_pr fl c vss ember_pseudo
+Xfl_pr fl c wfl vss ember_pseudo
+Xwells_tf wt wfl vss ember_wells
 Xfl_sw fl c low vdd vss ember_settle
-.nodeset v(fl)={vcm_dc} v(xtot_pr.mid)={vcm_dc} v(xfl_pr.mid)={vcm_dc}
+.nodeset v(fl)={vcm_dc} v(wt)={vcm_dc} v(wfl)={vcm_dc}
 
 * Settling of xp from 0 V
 * The channel's capacitors load xp, with 2 pF for the OTA input. The reference is fed
@@ -37,9 +39,13 @@ re_p ep inp 10k
 re_n en inn 10k
 vxn xn 0 dc {vcm_dc}
 vout out 0 dc {vcm_dc}
-Xcaps inp inn xp xn out vr vss ember_caps
+vc0 c0 0 dc {vdd}
+vc1 c1 0 dc 0
+Xcaps inp inn xp xn out vr vss c0 c1 ember_caps
 cota xp 0 2p
-Xxp_pr xp vr vss ember_pseudo
+Xxp_pr xp vr wxp vss ember_pseudo
+Xwells_xp wxp wxp2 vss ember_wells
+vwxp2 wxp2 c dc 0
 Xxp_sw xp vr settle vdd vss ember_settle
 .ic v(xp)=0
 

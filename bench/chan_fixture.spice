@@ -11,10 +11,10 @@ rsettle settled settle 10k
 rep ep inp 10k
 ren en inn 10k
 
-xchan vdd 0 inp inn out ibias t0 t1 t2 t3 settle vcm ember_chan
+xchan vdd 0 inp inn out ibias t0 t1 t2 t3 c0 c1 settle vcm ember_chan
 
 * next stage
 cload out 0 1p
 
 .nodeset v(xchan.xp)={0.45*vdd} v(xchan.xn)={0.45*vdd} v(out)={0.45*vdd} v(vcm)={0.45*vdd}
-+ v(xchan.xpseudon.mid)={0.45*vdd} v(xchan.xpseudop.mid)={0.45*vdd}
++ v(xchan.welln)={0.45*vdd} v(xchan.wellp)={0.45*vdd}

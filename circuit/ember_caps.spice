@@ -1,5 +1,5 @@
 * EMBER-SCALP channel capacitors
-.subckt ember_caps inp inn xp xn out vcm vss
+.subckt ember_caps inp inn xp xn out vcm vss c0 c1
 
 * Sizes and plates
 * The kit gives C = 2 fF/um2 (w + 0.15)(l + 0.15) at typical, so 31.1 x 31.85 um is 2.000 pF and
@@ -11,7 +11,8 @@
 * on the plate plus its 0.14 um enclosure, wiring excluded:
 *   Cin  10 x 17.7 fF = 0.18 pF on each of inp and inn
 *   Cf   2.9 fF on out and 2.9 fF on vcm
-*   CL   0.23 pF on vss, which shorts it
+*   CL   0.21 pF on vss (12 fixed units), which shorts it, and 17.7 fF on each switched
+*        unit's own bottom plate, which an open switch leaves in series with the unit on out
 * The 20 Cin units sit in a 4 x 5 common-centroid core inside a one-unit dummy ring,
 * 42 sites with 22 dummies tied to vss.
 
@@ -43,8 +44,10 @@ XCinn9 xn inn sky130_fd_pr__cap_mim_m3_1 w=31.1 l=31.85
 XCfn xn out sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 XCfp xp vcm sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
-* CL, 13 units (26 pF)
-* With Gm at 2.7 uS and Cp near 1.5 pF, this puts f_H at 150 Hz at the nominal code 5.
+* CL, 12 fixed units and 3 switched ones (c1 c0 = 0 to 3 switch in 0 to 3 units): 24 to 30 pF
+* With Gm at 2.7 uS and Cp near 1.5 pF, the nominal setting c = 1 (13 units, 26 pF) puts f_H
+* at 150 Hz at the nominal code 5; each unit moves f_H by about 7.5 %, enough to cover the
+* MIM spread of -11 % and +12 % at the capacitor corners that the fine DAC cannot.
 XCL0 out vss sky130_fd_pr__cap_mim_m3_1 w=31.1 l=31.85
 XCL1 out vss sky130_fd_pr__cap_mim_m3_1 w=31.1 l=31.85
 XCL2 out vss sky130_fd_pr__cap_mim_m3_1 w=31.1 l=31.85
@@ -57,6 +60,17 @@ XCL8 out vss sky130_fd_pr__cap_mim_m3_1 w=31.1 l=31.85
 XCL9 out vss sky130_fd_pr__cap_mim_m3_1 w=31.1 l=31.85
 XCL10 out vss sky130_fd_pr__cap_mim_m3_1 w=31.1 l=31.85
 XCL11 out vss sky130_fd_pr__cap_mim_m3_1 w=31.1 l=31.85
-XCL12 out vss sky130_fd_pr__cap_mim_m3_1 w=31.1 l=31.85
+
+* Switched units: top plate on out, bottom plate on vss through an nfet_01v8.
+* The unit's impedance at 150 Hz is 0.53 Gohm, so the switch's on-resistance (about 5 kohm at
+* ss, 1.62 V) adds nothing; W = 1 um, L = 0.15 um keeps its drain junction (and the 20 fF the
+* open unit leaves on out through its bottom plate) small. An open switch needs no low leakage:
+* the bottom plate only floats near vss, with the unit in series with its own parasitic.
+XCL12 out bl12 sky130_fd_pr__cap_mim_m3_1 w=31.1 l=31.85
+XCL13 out bl13 sky130_fd_pr__cap_mim_m3_1 w=31.1 l=31.85
+XCL14 out bl14 sky130_fd_pr__cap_mim_m3_1 w=31.1 l=31.85
+XS12 bl12 c0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS13 bl13 c1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS14 bl14 c1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends ember_caps

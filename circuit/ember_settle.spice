@@ -11,7 +11,7 @@ Xp gate settle vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 * An nfet here leaked 50 fA from a to vss at 70 C.
 Xs a gate b b sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.0841 as=1.0 pd=1.8 ps=6.5
 
-* Switch well to substrate, on the driven end
-Xw vss b sky130_fd_pr__model__parasitic__diode_pd2nw area=4 perim=8
+* The switch's well sits on the driven end b, where its junction to the substrate draws its
+* leakage from a low-impedance node and does not matter; it is left out, as Magic extracts none.
 
 .ends ember_settle
