@@ -151,6 +151,8 @@ let x = (iout[1] - iout[0]) * 1e9
 echo "unit_t0_na = $&x"
 let x = law_err * 100
 echo "law_err_pct = $&x"
+let x = iout[15] / iout[0]
+echo "span_ratio = $&x"
 echo "dnl_lsb = $&dnl"
 echo "monotonic = $&monotonic"
 let x = inom / (4 * ibench)

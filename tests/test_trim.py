@@ -12,9 +12,10 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "trim"))
 import bench  # noqa: E402
 from ember_trim import (Channel, TrimError, corner_frequency, parse_table,  # noqa: E402
-                        parse_value, search_code, trim)
+                        parse_value, search_coarse, search_code, trim)
 
 CASES = Path(__file__).resolve().parent / "cases"
+WINDOW = (142.5, 157.5)
 
 
 def low_pass(corner_hz, gain_db=40.0):
@@ -73,6 +74,93 @@ def test_law_running_the_wrong_way_fails():
 
 
 # Output parsing
+
+# Coarse search
+
+class Wafer:
+    """f_H of a channel whose fine code scales Gm as (16 + code)/21.43 and whose every
+    switched CL unit lowers f_H by 7.5 %; the fine search takes the code closest to 150 Hz."""
+
+    def __init__(self, fh_at_code_5_c1):
+        self.scale = fh_at_code_5_c1 / (21.0 / 21.43)
+        self.tried = []
+
+    def fh(self, coarse, code):
+        return self.scale * (16 + code) / 21.43 / 1.075 ** (coarse - 1)
+
+    def trim_at(self, coarse):
+        self.tried.append(coarse)
+        code = min(range(16), key=lambda c: abs(self.fh(coarse, c) - 150.0))
+        return code, self.fh(coarse, code)
+
+
+def test_nominal_wafer_stays_at_c1():
+    wafer = Wafer(150.0)
+    coarse, code, fh, _ = search_coarse(wafer.trim_at)
+    assert (coarse, code) == (1, 5) and wafer.tried == [1]
+    assert fh == pytest.approx(150.0, abs=2.0)
+
+
+def test_slow_wafer_steps_down():
+    wafer = Wafer(95.5)
+    coarse, code, fh, results = search_coarse(wafer.trim_at)
+    assert results[1][0] == 15 and results[1][1] < 142.5
+    assert coarse == 0 and wafer.tried == [1, 0]
+    assert fh == pytest.approx(150.0, abs=3.5)
+
+
+def test_fast_wafer_steps_up_twice():
+    wafer = Wafer(220.0)
+    coarse, code, fh, _ = search_coarse(wafer.trim_at)
+    assert wafer.tried == [1, 2, 3] and coarse == 3
+    assert WINDOW[0] <= fh <= WINDOW[1]
+
+
+def test_slow_end_of_range_keeps_c0_inside_the_window():
+    wafer = Wafer(92.0)
+    coarse, code, fh, _ = search_coarse(wafer.trim_at)
+    assert (coarse, code) == (0, 15) and wafer.tried == [1, 0]
+    assert 142.5 <= fh < 150.0
+
+
+def test_fast_end_of_range_keeps_c3_inside_the_window():
+    wafer = Wafer(236.0)
+    coarse, code, fh, _ = search_coarse(wafer.trim_at)
+    assert (coarse, code) == (3, 0) and wafer.tried == [1, 2, 3]
+    assert 150.0 < fh <= 157.5
+
+
+@pytest.mark.parametrize("fh_at_code_5_c1", [85.0, 280.0])
+def test_no_setting_left_fails(fh_at_code_5_c1):
+    with pytest.raises(TrimError, match="no setting left"):
+        search_coarse(Wafer(fh_at_code_5_c1).trim_at)
+
+
+def test_closest_setting_is_kept_and_no_setting_is_tried_twice():
+    answers = {1: (15, 146.0), 0: (0, 158.0)}
+    tried = []
+
+    def trim_at(coarse):
+        tried.append(coarse)
+        return answers[coarse]
+
+    coarse, code, fh, _ = search_coarse(trim_at)
+    assert tried == [1, 0] and (coarse, code, fh) == (1, 15, 146.0)
+    answers = {1: (15, 146.0), 0: (0, 153.0)}
+    tried.clear()
+    assert search_coarse(trim_at)[:2] == (0, 0)
+
+
+def test_coarse_pins_are_written_by_weight():
+    session = ScriptedSession([])
+    channel = Channel(session)
+    channel.write_coarse(2)
+    assert session.commands[-2:] == ["alter vc0 dc=0.0", "alter vc1 dc=1.8"]
+    channel.write_coarse(1)
+    assert session.commands[-2:] == ["alter vc0 dc=1.8", "alter vc1 dc=0.0"]
+    with pytest.raises(TrimError):
+        channel.write_coarse(4)
+
 
 def test_value_is_read():
     lines = (CASES / "ngspice_print_ok.txt").read_text().splitlines()

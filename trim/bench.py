@@ -61,31 +61,29 @@ def run(workdir):
         codes = {}
         for label, multiplier in MULTIPLIERS.items():
             channel.set_conditions(TRIM_VDD, TRIM_TEMP)
-            code, drops = trim(channel, multiplier * NOMINAL_BENCH_A)
-            codes[label] = code
-            fh = channel.sweep_fh()
-            searched = " ".join(f"{c}:{d:.2f}" for c, d in sorted(drops.items()))
-            print(f"search at {multiplier} x: code (150 Hz drop in dB) {searched}")
+            coarse, code, fh = trim(channel, multiplier * NOMINAL_BENCH_A, log=print)
+            codes[label] = (coarse, code)
+            print(f"coarse_i{label} = {coarse}")
             print(f"code_i{label} = {code}")
             if code in (0, 15):
                 print(f"warning: code {code} at the end of the range for {multiplier} x")
             print(f"fh_i{label}_hz = {fh:.3f}")
             sys.stdout.flush()
 
+        nominal_coarse, nominal_code = codes["1p0"]
         channel.set_bench_current(NOMINAL_BENCH_A)
-        channel.write_code(codes["1p0"])
+        channel.write_coarse(nominal_coarse)
+        channel.write_code(nominal_code)
         for temp in HELD_TEMPS:
             for vdd in HELD_VDDS:
                 channel.set_conditions(vdd, temp)
                 fh = channel.sweep_fh()
-                print(f"held at 1.0 x, code {codes['1p0']}, {temp:g} C, {vdd:g} V")
+                print(f"held at 1.0 x, c {nominal_coarse} code {nominal_code}, {temp:g} C, {vdd:g} V")
                 print(f"fh_held_hz = {fh:.3f}")
                 sys.stdout.flush()
 
-        channel.set_bench_current(NOMINAL_BENCH_A)
-        channel.write_code(codes["1p0"])
         channel.set_conditions(corner_vdd, corner_temp)
-        print(f"noise at {corner_temp:g} C, {corner_vdd:g} V, code {codes['1p0']}")
+        print(f"noise at {corner_temp:g} C, {corner_vdd:g} V, c {nominal_coarse} code {nominal_code}")
         print(f"noise_uvrms = {channel.noise_uvrms():.4f}")
     finally:
         session.close()

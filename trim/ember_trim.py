@@ -8,7 +8,11 @@ from pathlib import Path
 TONE_LOW_HZ = 20.0
 TONE_HIGH_HZ = 150.0
 TARGET_DROP_DB = 3.0
+TARGET_HZ = 150.0
+WINDOW_HZ = (142.5, 157.5)
 CODES = range(16)
+COARSE = range(4)
+NOMINAL_COARSE = 1
 SYNC = "@@ember-sync@@"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -96,6 +100,34 @@ def search_code(drop_at):
     return best, drops
 
 
+def search_coarse(trim_at):
+    """Fine search at the nominal CL setting, stepping the coarse setting off a range end.
+
+    trim_at(coarse) runs the fine search with that many switched CL units and returns
+    (code, f_H). Fewer units raise f_H, so a search that ends at code 15 below 150 Hz steps
+    down and one that ends at code 0 above 150 Hz steps up. The setting closest to 150 Hz is
+    kept. Returns the coarse setting, its code and f_H, and every result on the way.
+    """
+    results = {}
+    coarse = NOMINAL_COARSE
+    while coarse in COARSE and coarse not in results:
+        code, fh = trim_at(coarse)
+        results[coarse] = (code, fh)
+        if code == CODES[-1] and fh < TARGET_HZ:
+            coarse -= 1
+        elif code == CODES[0] and fh > TARGET_HZ:
+            coarse += 1
+        else:
+            break
+    best = min(results, key=lambda setting: abs(results[setting][1] - TARGET_HZ))
+    code, fh = results[best]
+    if not WINDOW_HZ[0] <= fh <= WINDOW_HZ[1]:
+        tried = ", ".join(f"c {setting} code {c}: {f:.1f} Hz" for setting, (c, f) in sorted(results.items()))
+        raise TrimError(f"no setting left: the best is {fh:.1f} Hz, outside "
+                        f"{WINDOW_HZ[0]}-{WINDOW_HZ[1]} Hz ({tried})")
+    return best, code, fh, results
+
+
 # Tester session
 
 class Ngspice:
@@ -160,6 +192,7 @@ class Channel:
         self.temp = temp
         self.bench_current = None
         self.code = 0
+        self.coarse = NOMINAL_COARSE
         self.set_conditions(vdd, temp)
 
     def set_conditions(self, vdd, temp):
@@ -170,6 +203,7 @@ class Channel:
         for name in ("vep", "ven"):
             self.session.command(f"alter {name} dc={0.45 * vdd}")
         self.write_code(self.code)
+        self.write_coarse(self.coarse)
 
     def set_bench_current(self, amperes):
         self.bench_current = amperes
@@ -182,6 +216,14 @@ class Channel:
         for bit in range(4):
             level = self.vdd if (code >> bit) & 1 else 0.0
             self.session.command(f"alter vt{bit} dc={level}")
+
+    def write_coarse(self, coarse):
+        if coarse not in COARSE:
+            raise TrimError(f"coarse setting {coarse} out of range")
+        self.coarse = coarse
+        for bit in range(2):
+            level = self.vdd if (coarse >> bit) & 1 else 0.0
+            self.session.command(f"alter vc{bit} dc={level}")
 
     def solve_operating_point(self):
         """Find the op, trying the other solver from a reset circuit after a failure.
@@ -262,9 +304,24 @@ class Channel:
         return self.session.value("inoise_total") * 1e6
 
 
-def trim(channel, bench_current):
-    """Find the code at the present conditions and write it to the trim pins."""
+def trim(channel, bench_current, log=None):
+    """Find the full code (coarse, then fine) at the present conditions and write it to the pins.
+
+    Returns the coarse setting, the fine code and f_H.
+    """
     channel.set_bench_current(bench_current)
-    code, drops = search_code(channel.drop_db)
+
+    def trim_at(coarse):
+        channel.write_coarse(coarse)
+        code, drops = search_code(channel.drop_db)
+        channel.write_code(code)
+        fh = channel.sweep_fh()
+        if log:
+            searched = " ".join(f"{c}:{d:.2f}" for c, d in sorted(drops.items()))
+            log(f"search at c {coarse}: code (150 Hz drop in dB) {searched}; code {code} gives {fh:.2f} Hz")
+        return code, fh
+
+    coarse, code, fh, _ = search_coarse(trim_at)
+    channel.write_coarse(coarse)
     channel.write_code(code)
-    return code, drops
+    return coarse, code, fh
