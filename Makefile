@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CHANNEL_BENCHES := ac tran power ota stab
 
-.PHONY: all characterise setup netlists layout layout-ota layout-pseudo layout-settle layout-caps layout-core gmid unit signoff test crossings plots clean
+.PHONY: all characterise setup netlists layout layout-ota layout-pseudo layout-settle layout-caps layout-core gmid unit signoff test crossings channel-crossings plots clean
 
 all: characterise
 
@@ -77,6 +77,10 @@ crossings: setup netlists
 	  $(SIGNOFF) sim bench/crossings.toml $$bench --corner $$corner --samples 0 \
 	    --out build/crossings/$$bench.$$corner 2>&1 | grep "^$$bench" | tee -a build/crossings.txt; \
 	done; done
+
+# the whole channel at the crossings of the ranges, outside CI; the table goes to doc/channel_crossings.rst
+channel-crossings: setup netlists layout
+	$(PYTHON) bench/chan_crossings.py
 
 # main curves at tt for the README, written to doc/plots by doc/plots.py
 plots: setup netlists

@@ -4,15 +4,20 @@
 * Sizes and plates
 * The kit gives C = 2 fF/um2 (w + 0.15)(l + 0.15) at typical, so 31.1 x 31.85 um is 2.000 pF and
 * 9.85 x 9.85 um is 200.0 fF. The 2 pF unit is above the 30 um that Magic's MIM generator
-* accepts by default, so the layout script must raise wmax and lmax (KLayout's capm.6 allows it).
+* accepts, so the layout script paints it (KLayout's capm.6 allows it).
 * c0 is the top plate and c1 the metal3 bottom plate, which faces the electrode, out, vcm or vss.
 *
-* Bottom-plate parasitic to substrate, from Magic's metal3 figures (12.37 aF/um2, 40.99 aF/um)
-* on the plate plus its 0.14 um enclosure, wiring excluded:
-*   Cin  10 x 17.7 fF = 0.18 pF on each of inp and inn
-*   Cf   2.9 fF on out and 2.9 fF on vcm
-*   CL   0.21 pF on vss (12 fixed units), which shorts it, and 17.7 fF on each switched
-*        unit's own bottom plate, which an open switch leaves in series with the unit on out
+* Parasitics of the drawn cell, as Magic extracts layout/ember_caps.tcl:
+*   inp, inn   0.25 pF each to vss and 0.12 pF between them (plates, strips and buses)
+*   Cin        54 fF of wiring beside each side, and 41 fF from each electrode to the
+*              other side's top plate, which costs 0.2 % of the differential gain
+*   Cf         0.4 fF from out to xn and 0.5 fF from vcm to xp
+*   xp, xn     0.1 pF each to vss and 7 fF between them
+*   CL         0.12 pF from out to vss, and 19 fF from each switched unit's bottom plate to
+*              vss, which an open switch leaves in series with the unit on out
+* Magic puts no shield between m4 and m3 inside a MIM cap, so a full m4 top plate would
+* extract another 84 aF/um2 (4 %) beside every unit. The drawn units have a small top
+* contact instead.
 * The 20 Cin units sit in a 4 x 5 common-centroid core inside a one-unit dummy ring,
 * 42 sites with 22 dummies tied to vss.
 
