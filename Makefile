@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CHANNEL_BENCHES := ac tran power ota stab
 
-.PHONY: all characterise setup netlists layout layout-ota layout-pseudo layout-settle layout-caps layout-core gmid unit signoff test crossings channel-crossings plots clean
+.PHONY: all characterise setup netlists layout layout-ota layout-pseudo layout-settle layout-caps layout-core gmid unit signoff test crossings channel-crossings long-runs plots clean
 
 all: characterise
 
@@ -81,6 +81,11 @@ crossings: setup netlists
 # the whole channel at the crossings of the ranges, outside CI; the table goes to doc/channel_crossings.rst
 channel-crossings: setup netlists layout
 	$(PYTHON) bench/chan_crossings.py
+
+# longer runs (mismatch trims, f_low with 100 samples, f_H held over temperature), outside CI;
+# the table goes to doc/long_runs.rst
+long-runs: setup netlists layout
+	$(PYTHON) bench/long_runs.py
 
 # main curves at tt for the README, written to doc/plots by doc/plots.py
 plots: setup netlists

@@ -1,5 +1,10 @@
 #!/usr/bin/env python3
-"""The trim bench: production trim, the held upper corner over supply and temperature, and noise."""
+"""The trim bench: production trim, the held upper corner over supply and temperature, and noise.
+
+With --held-temps and --held-vdds the held sweep takes other points and prints one figure a
+point (fh_held_t<temp>_v<mV>_hz); --currents picks the bench currents and --no-noise drops noise.
+"""
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -52,14 +57,16 @@ def write_deck(workdir):
     return deck
 
 
-def run(workdir):
+def run(workdir, currents=tuple(MULTIPLIERS), held_temps=HELD_TEMPS, held_vdds=HELD_VDDS,
+        named_points=False, noise=True):
     corner_vdd = float(os.environ.get("SIGNOFF_VDD", TRIM_VDD))
     corner_temp = float(os.environ.get("SIGNOFF_TEMP", TRIM_TEMP))
     session = Ngspice(write_deck(workdir), workdir / "trim.log")
     try:
         channel = Channel(session, TRIM_VDD, TRIM_TEMP)
         codes = {}
-        for label, multiplier in MULTIPLIERS.items():
+        for label in currents:
+            multiplier = MULTIPLIERS[label]
             channel.set_conditions(TRIM_VDD, TRIM_TEMP)
             coarse, code, fh = trim(channel, multiplier * NOMINAL_BENCH_A, log=print)
             codes[label] = (coarse, code)
@@ -74,14 +81,19 @@ def run(workdir):
         channel.set_bench_current(NOMINAL_BENCH_A)
         channel.write_coarse(nominal_coarse)
         channel.write_code(nominal_code)
-        for temp in HELD_TEMPS:
-            for vdd in HELD_VDDS:
+        for temp in held_temps:
+            for vdd in held_vdds:
                 channel.set_conditions(vdd, temp)
                 fh = channel.sweep_fh()
                 print(f"held at 1.0 x, c {nominal_coarse} code {nominal_code}, {temp:g} C, {vdd:g} V")
-                print(f"fh_held_hz = {fh:.3f}")
+                if named_points:
+                    print(f"fh_held_t{temp:g}_v{round(vdd * 1000)}_hz = {fh:.3f}")
+                else:
+                    print(f"fh_held_hz = {fh:.3f}")
                 sys.stdout.flush()
 
+        if not noise:
+            return
         channel.set_conditions(corner_vdd, corner_temp)
         print(f"noise at {corner_temp:g} C, {corner_vdd:g} V, c {nominal_coarse} code {nominal_code}")
         print(f"noise_uvrms = {channel.noise_uvrms():.4f}")
@@ -89,11 +101,27 @@ def run(workdir):
         session.close()
 
 
-def main():
+def numbers(text):
+    return tuple(float(item) for item in text.split(","))
+
+
+def main(argv=()):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--currents", default=",".join(MULTIPLIERS))
+    parser.add_argument("--held-temps", type=numbers)
+    parser.add_argument("--held-vdds", type=numbers)
+    parser.add_argument("--no-noise", action="store_true")
+    args = parser.parse_args(argv)
+    currents = tuple(args.currents.split(","))
+    if "1p0" not in currents or any(label not in MULTIPLIERS for label in currents):
+        print(f"error: trim: --currents must name 1p0 and only {', '.join(MULTIPLIERS)}")
+        return 1
+    named = args.held_temps is not None or args.held_vdds is not None
     workdir = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     try:
-        run(workdir)
+        run(workdir, currents, args.held_temps or HELD_TEMPS, args.held_vdds or HELD_VDDS, named,
+            not args.no_noise)
     except TrimError as error:
         print(f"error: trim: {error}")
         return 1
@@ -101,4 +129,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))
