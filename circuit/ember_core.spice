@@ -12,9 +12,9 @@
 xota vdd vss xp xn out ib ember_ota
 xcaps inp inn xp xn out vcm vss c0 c1 ember_caps
 
-* feedback resistors and fast-settle switches
-xpseudon xn out welln vss ember_pseudo
-xpseudop xp vcm wellp vss ember_pseudo
-xsettlen xn out settle vdd vss ember_settle
-xsettlep xp vcm settle vdd vss ember_settle
+* feedback networks, their fast-settle switches and the switches' gate drive
+xpseudon xn out vcm welln swn vss ember_pseudo
+xpseudop xp vcm vcm wellp swp vss ember_pseudo
+xsettlen settle swn vdd vss ember_settle
+xsettlep settle swp vdd vss ember_settle
 .ends ember_core

@@ -1,20 +1,45 @@
-* EMBER-SCALP MOS-bipolar pseudoresistor, a floating, b driven
-.subckt ember_pseudo a b well vss
+* EMBER-SCALP pseudoresistor T-network with its fast-settle switch, a floating, b and ref driven
+.subckt ember_pseudo a b ref well sw vss
 
-* Sources and the shared n-well on the middle node, brought out as well, so a carries no
-* junction to the substrate and the well's own leakage returns through the b half only.
-* The well's junction to the substrate is not in this cell: Magic extracts none, so it sits
-* in ember_wells beside the drawn core. vss is the substrate under the cell.
+* a joins b through R1 and R2, and their middle node, brought out as well, goes to ref
+* through R3, eight times wider. The transresistance from b to a is R1 + R2 + R1 R2 / R3,
+* which keeps the lower corner under 0.5 Hz at 70 C. A plain pair reached only 1.3 to 1.5
+* Tohm there, because the field edges of a's drain strip (bent gates are illegal, poly.11)
+* leak through their junction to the well. The price is a DC gain of about 5 from the
+* OTA's offset to out.
+* Every resistor is a diode-connected pfet_01v8 with its source and well on the end nearer
+* ref. Every strip whose junction joins two different nodes lies between two gates and is
+* 0.28 um long, so only its two ends are on field. Junctions are split between the two
+* gates on each strip, as Magic extracts them.
 
-* a half, annular gate with a as the enclosed drain
-* The enclosed 0.29 um drain has no isolation edge, and that edge's saturation current
-* (jsws) is what limits R in a straight device: 1.06 Tohm per half at ff and 70 C.
-* W is the ring's mean perimeter, 4 x (0.29 + L).
-Xa a a well well sky130_fd_pr__pfet_01v8 w=5.2 l=1 ad=0.0841 as=3.0 pd=5.2 ps=16.7
+* R1 and the switch in the well on the middle node: well | R1 | a | Xs | b | dummy | well
+* The switch shares a's strip, so it adds no field edge on a; a switch of its own put
+* another 0.56 um there.
+XR1 a a well well sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.14 as=0.3 pd=1.28 ps=2.6
+Xs a sw b well sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.14 as=0.14 pd=1.28 ps=1.28
 
-* b half, plain device with end diffusions
-* The wide drain keeps its junction current well above the well's leakage, so well sits
-* within about 10 mV of b at 70 C. R comes from the a half.
-Xb b b well well sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* R2 in a well on b: b | R2 | well | dummy | b
+XR2 well well b b sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.14 as=0.29 pd=1.28 ps=2.58
 
+* R3 in a well on ref, four strips of ref | R3 | well | R3 | ref
+XR3a well well ref ref sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.14 as=0.29 pd=1.28 ps=2.58
+XR3b well well ref ref sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.14 as=0.14 pd=1.28 ps=1.28
+XR3c well well ref ref sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.14 as=0.14 pd=1.28 ps=1.28
+XR3d well well ref ref sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.14 as=0.14 pd=1.28 ps=1.28
+XR3e well well ref ref sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.14 as=0.14 pd=1.28 ps=1.28
+XR3f well well ref ref sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.14 as=0.14 pd=1.28 ps=1.28
+XR3g well well ref ref sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.14 as=0.14 pd=1.28 ps=1.28
+XR3h well well ref ref sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.14 as=0.29 pd=1.28 ps=2.58
+
+* Dummies on sw beyond the b strip of the switch and the well strip of R2, off while the
+* switch is open
+* Each turns an end strip into an inner one. An end strip's outer 1 um of field edge leaks
+* between b and well, in parallel with R2, where it counts nine times (R2 (1 + R1/R3)):
+* without them the drawn cell gave 1.94 Tohm at ff_hot.
+Xdummy_s b sw well well sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.14 as=0.3 pd=1.28 ps=2.6
+Xdummy_r2 well sw b b sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.14 as=0.3 pd=1.28 ps=2.6
+
+* The middle well's junction to the substrate is not in this cell: Magic extracts none, so it
+* sits in ember_wells beside the drawn core. The wells on b and ref sit on driven nodes. vss
+* is the substrate under the cell.
 .ends ember_pseudo

@@ -99,6 +99,33 @@ Pseudoresistor and fast-settle switch
    and the gain at 20 Hz is 39.32 dB at ss_hot against 39.69 dB at tt. The gain rows still pass;
    the shelf is left open.
 
+10. Drawing the annular half failed. Magic's full rules refuse a bent gate (poly.11, and 45
+    degree poly too), so a square ring never passes DRC, although Magic extracts it. Four
+    straight arms around a plus of diffusion passed DRC, but the arms had to be W 0.42, a bin
+    that leaks 51 fA at ff and 70 C, and the corner notches still left 0.64 um of a's edge on
+    field (poly.4). R was 0.37 Tohm at ff_hot.
+11. Drawn attempt 1: a as a 0.28 um strip between two straight gates, the least that licon.11
+    allows, with its two ends on field, and the settle switch in its own cell. DRC and LVS
+    passed, but R at the node's own point was 0.59 Tohm at ff_hot (``blk_pseudo`` on the
+    schematic with the extracted sizes), because the sidewall junction current (jsws) of every
+    field edge on a flows to the well at zero bias and appears as a conductance. In a standalone
+    ngspice check at ff and 70 C, the a half gave 38 Tohm with no field edge, 8.3 Tohm with
+    0.1 um, 3.5 Tohm with 0.2 um and 1.18 Tohm with the 0.56 um that a strip must have. The
+    switch's own strip on a put a second such conductance across the pair.
+12. Drawn attempt 2 (schematic only): one strip in one well, ``well | Xa | a | Xs | b | Xb |
+    well``, so that the switch shares a's strip and b's strip is as small as a's. R was 1.3 to
+    1.5 Tohm at ff_hot and ss_hot. Every strip in the well on the middle node lies across its own
+    half, so a pair can never be more than the sum of two strips' junction resistances.
+13. Drawn attempt 3, the present design: a T-network. R1 (with the switch on a's strip) runs
+    from a to the middle node, R2 from there to b, and R3, eight devices wide, from there to
+    ref (vcm). The transresistance from b to a is R1 + R2 + R1 R2 / R3: 4.6 Tohm at ff_hot and
+    ss_hot in ``blk_pseudo`` (``r_fb_tohm``), and the channel's ``ac`` deck gives f_low =
+    0.17 Hz at ff_hot on the schematic. Only the middle well floats; R2's well sits on b and
+    R3's on vcm. The cost is a DC gain of about 5 from the OTA's offset to ``out`` (the middle
+    node follows ``out`` by 0.18 at ff_hot and 0.26 at tt), and the settle switch's gate drive
+    (``ember_settle``) became a plain inverter, because the switch itself must sit on a's strip
+    inside ``ember_pseudo``. The ports are now ``a b ref well sw vss`` and ``settle sw vdd vss``.
+
 Testbenches and the trim procedure
 ----------------------------------
 
@@ -129,3 +156,34 @@ Testbenches and the trim procedure
    has no upper corner, and the band script's order checks used that figure, so the run was
    voided again. The checks were dropped (a collapsed band fails the ``f_low`` row anyway) and
    ``f_high_hz`` may fail without voiding the run.
+9. The fine DAC alone ran out of range at the process corners: 140.7 Hz at ss with 0.7 x (code
+   15) and 164.6 Hz at ff_hot with 1.3 x (code 0). CL now has three switched units, and the
+   trim procedure steps the coarse setting when the fine search ends at a range end on the
+   wrong side of 150 Hz. On the schematic (``signoff sim ... trim``) the search lands at c = 0,
+   code 15 and 151.4 Hz at ss with 0.7 x, and at c = 3, code 1 and 151.9 Hz at ff_hot with
+   1.3 x.
+
+Layout
+------
+
+1. OTA: the first dummies had source and drain on ``tail`` and the gate on ``vdd``, and LVS
+   counted one pfet_01v8_lvt too many. LVS drops a dummy only when every terminal but the
+   body is on one net, so each dummy's gate now ties to its own tail contact.
+2. OTA: Magic's full rules found latch-up spacing errors (LU.2, LU.3) that the in-script
+   ``drc check`` count did not show: n-diffusion more than 15 um from a p-tap in the bias
+   diode rows, and p-diffusion more than 15 um from an n-tap in the 30 um pair fingers and the
+   PMOS rows. The pair is now two rows of 15 um fingers with n-taps between them, and the
+   bias and mirror rows have taps of their own.
+3. Capacitors: the nfet generator's top gate contact was under met1's minimum area (met1.6),
+   and the m5 strips ended flush with their via4. The gate is contacted at the bottom only,
+   and the strips run 0.5 um past the via.
+4. Capacitors: a full m4 top plate extracted another 84 aF/um2 (about 4 %) on every unit,
+   because Magic puts no shield between m4 and m3 inside a MIM cap. That put 8.9 fF from
+   ``out`` to ``xn``, over the 4 fF budget on Cf, and 1.17 pF more on CL. Active units now
+   have a small top contact, and only the dummies keep full plates.
+5. Capacitors: via4 painted over a small MIM contact replaced it, which left a thin contact
+   ring (185 DRC errors and LVS opens). The via4 now sits beside the contact on an m4 pad.
+6. Capacitors: Cf contacted at its centre had 2.2 fF of wiring over its own bottom plate, which
+   left 0.024 dB of margin on the ratio at ss_hot. It is now contacted at its upper edge.
+7. The ``blk_caps`` testbench drove two nodes at once. On the extracted array ``inp`` couples
+   41 fF to ``xn``, so each node is now driven alone.
