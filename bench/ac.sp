@@ -8,7 +8,29 @@ vep ep 0 dc {0.45*vdd}
 ven en 0 dc {0.45*vdd} ac 1
 
 .control
-op
+* Operating point at the loop's linear point
+* The femtoampere nodes make the op badly conditioned: at some supply and temperature points
+* one solver fails gmin and source stepping and its transient op lands far off the linear
+* point. The op is tried with Sparse 1.3, then with KLU from a reset circuit, and the first one
+* at the point is kept, so the analyses after it run with that solver. The loop sits in the
+* deck itself, because an option set inside a sourced script does not reach the reset circuit.
+set op_xn = xchan.xn
+set op_xp = xchan.xp
+let op_try = 0
+let op_ok = 0
+while op_try < 2 & op_ok = 0
+  if op_try = 1
+    reset
+    option klu
+  end
+  op
+  source bench/measure/linear_check.ctl
+  let op_try = op_try + 1
+end
+if op_ok = 0
+  echo "error: loop off its linear point with both solvers"
+  quit 1
+end
 let xn = v(xchan.xn)
 let xp = v(xchan.xp)
 let vo = v(out)
@@ -19,7 +41,6 @@ echo "xp_dc_v = $&xp"
 echo "vcm_v = $&cm"
 let shift = (vo - cm)*1000
 echo "out_shift_mv = $&shift"
-source bench/measure/linear_point.ctl
 
 * sweep from 1 uHz, because the cold corners put f_low at millihertz or below
 ac dec 20 1u 10k

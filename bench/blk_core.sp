@@ -25,13 +25,31 @@ xwells wellp welln 0 ember_wells
 .nodeset v(xp)={0.45*vdd} v(xn)={0.45*vdd} v(out)={0.45*vdd} v(wellp)={0.45*vdd} v(welln)={0.45*vdd}
 
 .control
-op
-let shift_mv = (v(out) - v(vcm))*1000
-echo "out_shift_mv = $&shift_mv"
-if abs(v(xn) - v(xp)) > 10m | abs(v(out) - v(vcm)) > 100m | abs(v(xp) - v(vcm)) > 100m
-  echo "error: loop off its linear point"
+* Operating point at the loop's linear point
+* The femtoampere nodes make the op badly conditioned: at some supply and temperature points
+* one solver fails gmin and source stepping and its transient op lands far off the linear
+* point. The op is tried with Sparse 1.3, then with KLU from a reset circuit, and the first one
+* at the point is kept, so the analyses after it run with that solver. The loop sits in the
+* deck itself, because an option set inside a sourced script does not reach the reset circuit.
+set op_xn = xn
+set op_xp = xp
+let op_try = 0
+let op_ok = 0
+while op_try < 2 & op_ok = 0
+  if op_try = 1
+    reset
+    option klu
+  end
+  op
+  source bench/measure/linear_check.ctl
+  let op_try = op_try + 1
+end
+if op_ok = 0
+  echo "error: loop off its linear point with both solvers"
   quit 1
 end
+let shift_mv = (v(out) - v(vcm))*1000
+echo "out_shift_mv = $&shift_mv"
 
 ac dec 20 1 3k
 let gain = vdb(out)

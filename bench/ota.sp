@@ -1,5 +1,6 @@
-EMBER-SCALP ota: open-loop DC gain with the bias DAC and the reference
-.include circuit/ember_ota.spice
+EMBER-SCALP ota: open-loop DC gain of the drawn core's OTA with the bias DAC and the reference
+.include circuit/ember_core.spice
+.include circuit/ember_wells.spice
 .include circuit/ember_dac.spice
 .include circuit/ember_cmref.spice
 
@@ -8,22 +9,30 @@ vsupply vdd 0 dc {vdd}
 xdac vdd 0 ibias t0 t1 t2 t3 ib vbn ember_dac
 xcmref vdd 0 vbn vcm ember_cmref
 
-* inp on vcm, inn offset from it by the swept source
-* With kfb = 1 the bench closes a unity loop to find the input offset; with kfb = 0 the
-* OTA is open and the sweep starts from that offset.
+* xp on vcm, xn offset from it by the swept source
+* The core's xp and xn ports are driven, so its OTA runs open with the channel's own CL, Cf,
+* feedback networks and wiring on out. With kfb = 1 the bench closes a unity loop to find the
+* input offset; with kfb = 0 the OTA is open and the sweep starts from that offset.
 .param kfb = 1
 vdelta delta 0 dc 0
-binn inn 0 v = v(vcm) + v(delta) + kfb*(v(out) - v(vcm))
-xota vdd 0 vcm inn out ib ember_ota
-
-* CL (26 pF) and Cf (200 fF) of the channel, and the next stage
-xcl out 0 sky130_fd_pr__cap_mim_m3_1 w=113.87 l=113.87
-xcf out inn sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+bxn xn 0 v = v(vcm) + v(delta) + kfb*(v(out) - v(vcm))
+vxp xp vcm dc 0
+rep vcm inp 10k
+ren vcm inn 10k
+vsettle settle 0 dc 0
+xcore vdd 0 inp inn xp xn out vcm ib settle c0 c1 wellp welln ember_core
+xwells wellp welln 0 ember_wells
 cload out 0 1p
+
+* Tail replica for its saturation voltage
+* The extracted core has no named devices, so a kit device with the tail's size, gate on ib
+* and drain on the tail's own net gives Vdsat at the tail's bias.
+btail rd 0 v = v(xcore.xota_tail)
+xrep rd ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=10 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 .control
 op
-let margin = (v(vdd) - v(xota.tail) - abs(@m.xota.xtail0.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1000
+let margin = (v(vdd) - v(xcore.xota_tail) - abs(@m.xrep.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1000
 echo "tail_margin_mv = $&margin"
 let cm = v(vcm)
 echo "vcm_v = $&cm"

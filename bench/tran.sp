@@ -11,8 +11,29 @@ ven en 0 dc {0.45*vdd} sin({0.45*vdd} {amp} {fsig} 0 0 180)
 .save v(out) v(vcm) v(xchan.xn) v(xchan.xp)
 
 .control
-op
-source bench/measure/linear_point.ctl
+* Operating point at the loop's linear point
+* The femtoampere nodes make the op badly conditioned: at some supply and temperature points
+* one solver fails gmin and source stepping and its transient op lands far off the linear
+* point. The op is tried with Sparse 1.3, then with KLU from a reset circuit, and the first one
+* at the point is kept, so the analyses after it run with that solver. The loop sits in the
+* deck itself, because an option set inside a sourced script does not reach the reset circuit.
+set op_xn = xchan.xn
+set op_xp = xchan.xp
+let op_try = 0
+let op_ok = 0
+while op_try < 2 & op_ok = 0
+  if op_try = 1
+    reset
+    option klu
+  end
+  op
+  source bench/measure/linear_check.ctl
+  let op_try = op_try + 1
+end
+if op_ok = 0
+  echo "error: loop off its linear point with both solvers"
+  quit 1
+end
 
 tran 50u 0.5 0 100u
 linearize v(out)
