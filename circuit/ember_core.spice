@@ -13,8 +13,8 @@ xota vdd vss xp xn out ib ember_ota
 xcaps inp inn xp xn out vcm vss c0 c1 ember_caps
 
 * feedback networks, their fast-settle switches and the switches' gate drive
-xpseudon xn out vcm welln swn vss ember_pseudo
-xpseudop xp vcm vcm wellp swp vss ember_pseudo
+xpseudon xn out welln swn vss ember_pseudo
+xpseudop xp vcm wellp swp vss ember_pseudo
 xsettlen settle swn vdd vss ember_settle
 xsettlep settle swp vdd vss ember_settle
 .ends ember_core

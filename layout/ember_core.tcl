@@ -104,23 +104,19 @@ proc to_track {instance name side track_y {stub 1.5}} {
 # that its pins face the array. The feedback networks and their gate drives sit in a row in
 # the channel between, with the tracks below them for the signal nets and the switch gates,
 # and above them for the controls and vdd.
-set ota_x 0.0
-set ota_y 330.0
-set cell_y 302.0
-set track(xp) 274.0
-set track(xn) 280.0
-set track(vcm) 286.0
-set track(out) 292.0
-set track(vss) 296.0
-set track(swp) 298.5
-set track(swn) 298.5
-set track(settle) 318.0
-set track(vdd) 322.0
-set track(ib) 326.0
-set spine_vss 305.0
-set spine_vdd -3.0
-
 place ember_caps caps 0 0
+set caps_top [lindex $leaf(caps) 4]
+set caps_right [expr {[lindex [box values] 2] * 0.005}]
+
+set ota_x 0.0
+set ota_y [expr {$caps_top + 60.65}]
+set cell_y [expr {$caps_top + 32.65}]
+foreach {name offset} {xp 4.65 xn 10.65 vcm 16.65 out 22.65 vss 26.65 swp 29.15 swn 29.15
+                       settle 48.65 vdd 52.65 ib 56.65} {
+    set track($name) [expr {$caps_top + $offset}]
+}
+set spine_vss [expr {$caps_right + 3.5}]
+set spine_vdd -3.0
 place ember_ota ota $ota_x $ota_y v
 place ember_settle settlep 50.0 $cell_y
 place ember_pseudo pseudop 66.0 $cell_y
@@ -132,7 +128,7 @@ place ember_pseudo pseudon 128.0 $cell_y
 # feedback network's a pin drops beside them. Both nets stay left of out and clear of it.
 foreach {net ota_pin network} {xp inp pseudop xn inn pseudon} {
     lassign [pin caps $net] x
-    vwire m4 $x 269.35 $track($net) 1.2
+    vwire m4 $x $caps_top $track($net) 1.2
     via34 $x $track($net)
     set ends [list $x]
     lassign [pin ota $ota_pin] x y
@@ -144,24 +140,21 @@ foreach {net ota_pin network} {xp inp pseudop xn inn pseudon} {
 }
 
 # vcm and out, the driven ends
-# b sits above ref on each network's left edge, so ref takes the short stub.
 lassign [pin caps vcm] x
-vwire m3 $x 269.35 $track(vcm) 1.0
+vwire m3 $x $caps_top $track(vcm) 1.0
 set vcm_ends [list $x]
-lappend vcm_ends [to_track pseudop b left $track(vcm) 3.0]
-lappend vcm_ends [to_track pseudop ref left $track(vcm) 1.5]
-lappend vcm_ends [to_track pseudon ref left $track(vcm) 1.5]
+lappend vcm_ends [to_track pseudop b left $track(vcm)]
 hwire m3 $track(vcm) [tcl::mathfunc::min {*}$vcm_ends] [tcl::mathfunc::max {*}$vcm_ends]
 
 lassign [pin caps out] x
-vwire m4 $x 269.35 $track(out) 1.2
+vwire m4 $x $caps_top $track(out) 1.2
 via34 $x $track(out)
 set out_ends [list $x]
 lassign [pin ota out] x y
 vwire m2 $x $y $track(out) 0.5
 via23 $x $track(out)
 lappend out_ends $x
-lappend out_ends [to_track pseudon b left $track(out) 3.0]
+lappend out_ends [to_track pseudon b left $track(out)]
 hwire m3 $track(out) [tcl::mathfunc::min {*}$out_ends] [tcl::mathfunc::max {*}$out_ends]
 
 # Middle wells, brought out for ember_wells

@@ -76,3 +76,49 @@ def test_missing_lower_corner_prints_none():
     figures, output = run("band_low_pass_only.sp")
     assert "f_low_hz" not in figures
     assert "failed" in output
+
+
+# Linear point: the window of |xn - xp| 10 mV and out, xp 100 mV about vcm
+
+def check(tmp_path, xn, xp, out, vcm=0.81):
+    deck = tmp_path / "linear.sp"
+    text = (CASES / "linear_check_template.sp").read_text()
+    deck.write_text(text.replace("{xn}", str(xn)).replace("{xp}", str(xp)).replace("{out}", str(out))
+                    .replace("{vcm}", str(vcm)))
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=ROOT, capture_output=True, text=True,
+                            timeout=60)
+    output = result.stdout + result.stderr
+    found = [FIGURE.match(line) for line in output.splitlines()]
+    values = [float(match.group(2)) for match in found if match and match.group(1) == "op_ok"]
+    return values, output
+
+
+def test_point_inside_the_window_is_kept(tmp_path):
+    assert check(tmp_path, 0.813, 0.805, 0.90)[0] == [1.0]
+
+
+@pytest.mark.parametrize("xn, xp", [(0.825, 0.81), (0.81, 0.825)])
+def test_inputs_apart_in_either_order_fail(tmp_path, xn, xp):
+    assert check(tmp_path, xn, xp, 0.81)[0] == [0.0]
+
+
+@pytest.mark.parametrize("out", [0.69, 0.93])
+def test_output_off_on_either_side_fails(tmp_path, out):
+    assert check(tmp_path, 0.81, 0.81, out)[0] == [0.0]
+
+
+@pytest.mark.parametrize("inputs", [0.69, 0.93])
+def test_inputs_off_vcm_together_fail(tmp_path, inputs):
+    assert check(tmp_path, inputs, inputs, 0.81)[0] == [0.0]
+
+
+def test_missing_node_name_is_an_error(tmp_path):
+    deck = tmp_path / "linear.sp"
+    text = (CASES / "linear_check_template.sp").read_text().replace("set op_xn = x_n\n", "")
+    deck.write_text(text.replace("{xn}", "0.81").replace("{xp}", "0.81").replace("{out}", "0.81")
+                    .replace("{vcm}", "0.81"))
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=ROOT, capture_output=True, text=True,
+                            timeout=60)
+    output = (result.stdout + result.stderr).lower()
+    assert "op_ok = 1" not in output
+    assert "error" in output
