@@ -14,17 +14,16 @@ voff off 0 dc {vdd}
 cin x 0 20p
 cgate x 0 2p
 iinj 0 x dc 0 ac 0
-Xpr_f x c c wf off 0 ember_pseudo
+Xpr_f x c wf off 0 ember_pseudo
 
 * Same pair with the floating end held at vcm, for R at 0 V and the I-V
 vz z c dc 0 ac 0
-Xpr_z z c c wz off 0 ember_pseudo
+Xpr_z z c wz off 0 ember_pseudo
 
-* Feedback side: a held at vcm and b driven apart from ref, for the transresistance that sets
-* the lower corner
+* Feedback side: a held at vcm and b driven, for the transresistance that sets the lower corner
 vt t c dc 0
 vb bd 0 dc {vcm_dc} ac 0
-Xpr_t t bd c wt off 0 ember_pseudo
+Xpr_t t bd wt off 0 ember_pseudo
 vwell2 subw2 0 dc 0
 Xwells2 wt c subw2 ember_wells
 
@@ -126,7 +125,8 @@ let asym_01_pct = 200*($i_p01_fa + $i_m01_fa)/($i_p01_fa - $i_m01_fa)
 let asym_03_pct = 200*($i_p03_fa + $i_m03_fa)/($i_p03_fa - $i_m03_fa)
 
 let r_fb_tohm = $r_fb_tohm
-let f_low_op_hz = 1/(2*pi*r_fb_tohm*1e12*175e-15)
+* Cf at its low corner, 350 fF of the drawn 400 fF
+let f_low_op_hz = 1/(2*pi*r_fb_tohm*1e12*350e-15)
 
 echo "shift_mv = $shift_mv"
 echo "r_op_tohm = $r_op_tohm"

@@ -13,7 +13,7 @@ vdd vdd 0 dc {vdd}
 * Switch closed by the gate drive, one end driven from vcm
 Xinv_on vdd sw_on vdd vss ember_settle
 vsw_a sa c dc 0
-Xon sa c c won sw_on vss ember_pseudo
+Xon sa c won sw_on vss ember_pseudo
 
 * Settling of xp from 0 V
 * The channel's capacitors load xp, with 2 pF for the OTA input. The reference is fed
@@ -31,7 +31,7 @@ vc0 c0 0 dc {vdd}
 vc1 c1 0 dc 0
 Xcaps inp inn xp xn out vr vss c0 c1 ember_caps
 cota xp 0 2p
-Xxp_pr xp vr vr wxp swx vss ember_pseudo
+Xxp_pr xp vr wxp swx vss ember_pseudo
 Xinv settle swx vdd vss ember_settle
 Xwells won wxp vss ember_wells
 .ic v(xp)=0

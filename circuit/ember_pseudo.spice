@@ -1,14 +1,9 @@
-* EMBER-SCALP pseudoresistor T-network with its fast-settle switch, a floating, b and ref driven
-.subckt ember_pseudo a b ref well sw vss
+* EMBER-SCALP pseudoresistor, a series pair with its fast-settle switch, a floating and b driven
+.subckt ember_pseudo a b well sw vss
 
-* a joins b through R1 and R2, and their middle node, brought out as well, goes to ref
-* through R3, eight times wider. The transresistance from b to a is R1 + R2 + R1 R2 / R3,
-* which keeps the lower corner under 0.5 Hz at 70 C. A plain pair reached only 1.3 to 1.5
-* Tohm there, because the field edges of a's drain strip (bent gates are illegal, poly.11)
-* leak through their junction to the well. The price is a DC gain of about 5 from the
-* OTA's offset to out.
-* Every resistor is a diode-connected pfet_01v8 with its source and well on the end nearer
-* ref. Every strip whose junction joins two different nodes lies between two gates and is
+* a joins b through R1 and R2 in series, and their middle node is brought out as well.
+* Every resistor is a diode-connected pfet_01v8 with its source and well on the middle node
+* side. Every strip whose junction joins two different nodes lies between two gates and is
 * 0.28 um long, so only its two ends are on field. Junctions are split between the two
 * gates on each strip, as Magic extracts them.
 
@@ -21,25 +16,14 @@ Xs a sw b well sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.14 as=0.14 pd=1.28 ps=1.2
 * R2 in a well on b: b | R2 | well | dummy | b
 XR2 well well b b sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.14 as=0.29 pd=1.28 ps=2.58
 
-* R3 in a well on ref, four strips of ref | R3 | well | R3 | ref
-XR3a well well ref ref sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.14 as=0.29 pd=1.28 ps=2.58
-XR3b well well ref ref sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.14 as=0.14 pd=1.28 ps=1.28
-XR3c well well ref ref sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.14 as=0.14 pd=1.28 ps=1.28
-XR3d well well ref ref sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.14 as=0.14 pd=1.28 ps=1.28
-XR3e well well ref ref sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.14 as=0.14 pd=1.28 ps=1.28
-XR3f well well ref ref sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.14 as=0.14 pd=1.28 ps=1.28
-XR3g well well ref ref sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.14 as=0.14 pd=1.28 ps=1.28
-XR3h well well ref ref sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.14 as=0.29 pd=1.28 ps=2.58
-
 * Dummies on sw beyond the b strip of the switch and the well strip of R2, off while the
 * switch is open
 * Each turns an end strip into an inner one. An end strip's outer 1 um of field edge leaks
-* between b and well, in parallel with R2, where it counts nine times (R2 (1 + R1/R3)):
-* without them the drawn cell gave 1.94 Tohm at ff_hot.
+* between b and well, in parallel with R2.
 Xdummy_s b sw well well sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.14 as=0.3 pd=1.28 ps=2.6
 Xdummy_r2 well sw b b sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.14 as=0.3 pd=1.28 ps=2.6
 
 * The middle well's junction to the substrate is not in this cell: Magic extracts none, so it
-* sits in ember_wells beside the drawn core. The wells on b and ref sit on driven nodes. vss
-* is the substrate under the cell.
+* sits in ember_wells beside the drawn core. The well on b sits on a driven node. vss is the
+* substrate under the cell.
 .ends ember_pseudo

@@ -1,4 +1,4 @@
-# EMBER-SCALP pseudoresistor T-network, three n-wells of diode-connected pfets
+# EMBER-SCALP pseudoresistor, a series pair of diode-connected pfets in two n-wells
 
 drc off
 snap internal
@@ -40,73 +40,15 @@ set outer 0.29
 set butted 0.30
 set tap 0.325
 
-# Rows, bottom up: vss tap, the ref well, then the b well and the middle well side by side
-set cy0 2.0
-set cy1 [expr {$cy0 + 1.0}]
-set ay0 [expr {$cy1 + 1.9}]
+# Rows, bottom up: vss tap, then the b well and the middle well side by side
+set ay0 2.0
 set ay1 [expr {$ay0 + 1.0}]
 set top [expr {$ay1 + 1.2}]
 
-# R3: eight gates in one row, strips ref | R3 | well | R3 | ref ...
-set xc0 0.6
-set x $xc0
-set strips {}
-set gates {}
-for {set i 0} {$i <= 8} {incr i} {
-    set width [expr {($i == 0 || $i == 8) ? $outer : $inner}]
-    lappend strips [list $x $width]
-    set x [expr {$x + $width}]
-    if {$i < 8} {
-        lappend gates $x
-        set x [expr {$x + $gate}]
-    }
-}
-set xc1 $x
-set width_cell [expr {$xc1 + 0.4}]
-
-# Local interconnect first, so that contacts painted later keep their cuts
-rect li [expr {$xc0 - 0.02}] [expr {$cy0 - 0.76}] [expr {$xc1 + 0.02}] [expr {$cy0 - 0.43}]
-for {set i 0} {$i <= 8} {incr i} {
-    lassign [lindex $strips $i] x width
-    set cx [contact_x $x $width [expr {$i == 0 ? "right" : "left"}]]
-    if {$i % 2 == 0} {
-        rect li $cx [expr {$cy0 - 0.76}] [expr {$cx + 0.17}] [expr {$cy1 + 0.02}]
-    } else {
-        rect li $cx [expr {$cy0 - 0.02}] [expr {$cx + 0.17}] [expr {$cy1 + 0.70}]
-    }
-}
-
-rect pdiff $xc0 $cy0 $xc1 $cy1
-foreach g $gates {
-    rect pfet $g $cy0 [expr {$g + $gate}] $cy1
-    rect poly $g [expr {$cy0 - 0.13}] [expr {$g + $gate}] $cy0
-    rect poly $g $cy1 [expr {$g + $gate}] [expr {$cy1 + 0.75}]
-}
-for {set i 0} {$i <= 8} {incr i} {
-    lassign [lindex $strips $i] x width
-    set cx [strip_contact $x $width [expr {$i == 0 ? "right" : "left"}] $cy0 $cy1]
-    if {$i % 2 == 1} {
-        # well strip: bridge the two gates above it and tie them to it
-        rect poly $x [expr {$cy1 + 0.1}] [expr {$x + $width}] [expr {$cy1 + 0.75}]
-        rect pc $cx [expr {$cy1 + 0.45}] [expr {$cx + 0.17}] [expr {$cy1 + 0.62}]
-        rect mcon $cx [expr {$cy1 + 0.45}] [expr {$cx + 0.17}] [expr {$cy1 + 0.62}]
-    }
-}
-
-# ref well's n-tap under the row, joined to the ref strips
-rect nsd $xc0 [expr {$cy0 - 0.80}] $xc1 [expr {$cy0 - 0.39}]
-rect nsc [expr {$xc0 + 0.06}] [expr {$cy0 - 0.68}] [expr {$xc1 - 0.06}] [expr {$cy0 - 0.51}]
-rect nwell [expr {$xc0 - 0.18}] [expr {$cy0 - 0.98}] [expr {$xc1 + 0.18}] [expr {$cy1 + 0.18}]
-
-# well bus above the ref row
-set bus_y0 [expr {$cy1 + 0.39}]
-set bus_y1 [expr {$cy1 + 0.68}]
-rect m1 $xc0 $bus_y0 $xc1 $bus_y1
-
 # R2 in the b well: b | R2 | well | dummy | b, with a tap on b butted to the right b strip
-# R2's well strip would leak to b through 1 um of field edge at an open end, and that
-# conductance counts nine times in the transresistance. The dummy gate on sw, off while
-# the switch is open, makes it an inner strip with only its two ends on field.
+# R2's well strip would leak to b through 1 um of field edge at an open end, in parallel
+# with R2. The dummy gate on sw, off while the switch is open, makes it an inner strip
+# with only its two ends on field.
 set xb0 0.6
 set xb_gate [expr {$xb0 + $outer}]
 set xb_well [expr {$xb_gate + $gate}]
@@ -115,10 +57,12 @@ set xb_b [expr {$xb_dummy + 0.15}]
 set xb_tap [expr {$xb_b + $butted}]
 set xb1 [expr {$xb_tap + $tap}]
 
-# R2's well strip reaches the node through its li, which runs down under the sw bar into
-# that of the ref row's first well strip.
+# R2's well strip reaches the node on li, which runs down past the dummy's pad and across
+# to the middle well's left tap.
+set route_y0 [expr {$ay0 - 1.05}]
+set route_y1 [expr {$ay0 - 0.88}]
 rect li [expr {$xb0 + 0.065}] [expr {$ay0 - 0.02}] [expr {$xb0 + 0.235}] [expr {$ay1 + 0.60}]
-rect li [expr {$xb_well + 0.055}] [expr {$cy1 + 0.5}] [expr {$xb_well + 0.225}] [expr {$ay1 + 0.41}]
+rect li [expr {$xb_well + 0.055}] $route_y0 [expr {$xb_well + 0.225}] [expr {$ay1 + 0.41}]
 rect li [expr {$xb_gate + 0.69}] [expr {$ay1 + 0.24}] [expr {$xb_well + 0.225}] [expr {$ay1 + 0.41}]
 rect li [expr {$xb_b + 0.055}] [expr {$ay0 - 0.02}] [expr {$xb1 - 0.06}] [expr {$ay1 + 0.60}]
 rect li [expr {$xb_dummy + 0.12}] [expr {$ay0 - 0.68}] [expr {$xb_dummy + 0.29}] [expr {$ay0 - 0.35}]
@@ -158,8 +102,10 @@ set xa_gate [expr {$xa_a + $inner}]
 set xa_well [expr {$xa_gate + $gate}]
 set xa_tap [expr {$xa_well + $butted}]
 set xa1 [expr {$xa_tap + $tap}]
+set width_cell [expr {$xa1 + 0.6}]
 
-rect li [expr {$xa0 + 0.06}] [expr {$ay0 - 0.02}] [expr {$xa_dummy - 0.055}] [expr {$ay1 + 0.02}]
+rect li [expr {$xa0 + 0.06}] $route_y0 [expr {$xa_dummy - 0.055}] [expr {$ay1 + 0.02}]
+rect li [expr {$xb_well + 0.055}] $route_y0 [expr {$xa0 + 0.23}] $route_y1
 rect li [expr {$xa_b + 0.055}] [expr {$ay0 - 0.02}] [expr {$xa_b + 0.225}] [expr {$ay1 + 0.60}]
 rect li [expr {$xa_b + 0.055}] [expr {$ay0 - 0.68}] [expr {$xa_b + 0.225}] [expr {$ay0 - 0.35}]
 rect li [expr {$xa_a + 0.055}] [expr {$ay0 - 0.02}] [expr {$xa_a + 0.225}] [expr {$ay1 + 0.41}]
@@ -222,10 +168,10 @@ set b_y0 [expr {$ay1 + 0.285}]
 set b_y1 [expr {$ay1 + 0.645}]
 rect m2 0 $b_y0 [expr {$xb0 + 0.61}] $b_y1
 
-# well: the right well strip and tap down to the bus and up to the top edge
+# well: the right well strip and tap up to the top edge
 set xw [expr {$xa_well + 0.225}]
 rect mcon $xw [expr {$ay0 + 0.41}] [expr {$xw + 0.17}] [expr {$ay0 + 0.58}]
-rect m1 [expr {$xw - 0.06}] $bus_y0 [expr {$xw + 0.23}] $top
+rect m1 [expr {$xw - 0.06}] [expr {$ay0 + 0.35}] [expr {$xw + 0.23}] $top
 rect via1 [expr {$xw - 0.045}] [expr {$top - 0.31}] [expr {$xw + 0.215}] [expr {$top - 0.05}]
 set well_x0 [expr {$xw - 0.095}]
 set well_x1 [expr {$xw + 0.265}]
@@ -240,19 +186,11 @@ rect via1 [expr {$xl - 0.045}] [expr {$ay0 + 0.235}] [expr {$xl + 0.215}] [expr 
 rect m2 [expr {$xl - 0.095}] [expr {$ay0 + 0.185}] [expr {$xl + 0.265}] $top
 rect m2 [expr {$xl - 0.095}] [expr {$top - 0.36}] $well_x1 $top
 
-# ref: the tap's li out to the left edge on met2
-rect mcon 0.7 [expr {$cy0 - 0.68}] 0.87 [expr {$cy0 - 0.51}]
-rect m1 0.64 [expr {$cy0 - 0.74}] 1.26 [expr {$cy0 - 0.45}]
-rect via1 0.95 [expr {$cy0 - 0.725}] 1.21 [expr {$cy0 - 0.465}]
-set ref_y0 [expr {$cy0 - 0.775}]
-set ref_y1 [expr {$cy0 - 0.415}]
-rect m2 0 $ref_y0 1.26 $ref_y1
-
 # vss: substrate tap along the bottom, out to the bottom edge on met2
-rect li [expr {$xc0 - 0.02}] 0.34 [expr {$xc1 + 0.02}] 0.67
-rect psd $xc0 0.3 $xc1 0.71
-rect psc [expr {$xc0 + 0.2}] 0.42 [expr {$xc1 - 0.2}] 0.59
-set xv [expr {$xa1 + 1.0}]
+set xv [expr {$xa1 - 0.6}]
+rect li [expr {$xb0 - 0.02}] 0.34 [expr {$xa1 + 0.02}] 0.67
+rect psd $xb0 0.3 $xa1 0.71
+rect psc [expr {$xb0 + 0.2}] 0.42 [expr {$xa1 - 0.2}] 0.59
 rect mcon $xv 0.42 [expr {$xv + 0.17}] 0.59
 rect m1 [expr {$xv - 0.1}] 0.33 [expr {$xv + 0.5}] 0.68
 rect via1 [expr {$xv + 0.15}] 0.37 [expr {$xv + 0.41}] 0.63
@@ -263,10 +201,9 @@ rect m2 $vss_x0 0 $vss_x1 0.7
 # Ports on met2 at the boundary
 port_label a m2 [expr {$width_cell - 0.2}] [expr {$ay1 + 0.155}] $width_cell [expr {$ay1 + 0.515}] 1
 port_label b m2 0 $b_y0 0.2 $b_y1 2
-port_label ref m2 0 $ref_y0 0.2 $ref_y1 3
-port_label well m2 $well_x0 [expr {$top - 0.2}] $well_x1 $top 4
-port_label sw m2 $sw_x0 0 $sw_x1 0.2 5
-port_label vss m2 $vss_x0 0 $vss_x1 0.2 6
+port_label well m2 $well_x0 [expr {$top - 0.2}] $well_x1 $top 3
+port_label sw m2 $sw_x0 0 $sw_x1 0.2 4
+port_label vss m2 $vss_x0 0 $vss_x1 0.2 5
 
 select top cell
 puts "ember_pseudo bbox (um): [lmap v [box values] {expr {$v * 0.005}}]"
