@@ -116,7 +116,7 @@ Pseudoresistor and fast-settle switch
     well``, so that the switch shares a's strip and b's strip is as small as a's. R was 1.3 to
     1.5 Tohm at ff_hot and ss_hot. Every strip in the well on the middle node lies across its own
     half, so a pair can never be more than the sum of two strips' junction resistances.
-13. Drawn attempt 3, the present design: a T-network. R1 (with the switch on a's strip) runs
+13. Drawn attempt 3: a T-network. R1 (with the switch on a's strip) runs
     from a to the middle node, R2 from there to b, and R3, eight devices wide, from there to
     ref (vcm). The transresistance from b to a is R1 + R2 + R1 R2 / R3: 4.6 Tohm at ff_hot and
     ss_hot in ``blk_pseudo`` (``r_fb_tohm``), and the channel's ``ac`` deck gives f_low =
@@ -125,6 +125,26 @@ Pseudoresistor and fast-settle switch
     node follows ``out`` by 0.18 at ff_hot and 0.26 at tt), and the settle switch's gate drive
     (``ember_settle``) became a plain inverter, because the switch itself must sit on a's strip
     inside ``ember_pseudo``. The ports are now ``a b ref well sw vss`` and ``settle sw vdd vss``.
+
+14. The T-network's DC point at 0 C was not robust. With the drawn core extracted, the ``ac``
+    deck's op at ss_cold converged to ``out`` 82 mV below vcm, and the trim bench stopped at
+    0 C and 1.62 V with ``out`` 100.4 mV below vcm, against 6 mV on the schematic. 50 aA put
+    into one middle node moved ``out`` by tens of millivolts on the extracted core. At 0 C every
+    device of the network carries attoamperes, each middle node is pulled down by about 70 aA
+    through its well diode (ngspice's gmin of 1e-16 S across the diode at 0.7 V), R3 then runs
+    in its easy direction and R2 in its hard one, and the gain from an imbalance between the
+    two sides to ``out``, (R2 + R3) / R3, rises from about 5 at 70 C to over 100. Tried, each on
+    the ``ac`` deck: R2 with an antiparallel device (``out`` 90 mV low on the extracted core);
+    R2 and R3 as pfet_01v8_lvt (``out`` within 3 mV at ss_cold, but their channel leakage at
+    ff_hot loaded ``out`` with tens of Mohm and the gain fell to 33.3 dB); R2 alone as lvt
+    (f_low 0.82 Hz at ff_hot); R2 and R3 at L = 0.15 um (gain 37.5 dB at ff_hot) and at
+    L = 0.5 um (``out`` 39 mV high at ss_cold); R3 of two or four devices (f_low 0.44 and
+    0.35 Hz at ff_hot, ``xp`` 62 to 78 mV low at ss_cold). The last five are schematic runs.
+15. The present design drops R3. R1 and R2 in series give a DC gain of 1 from an imbalance to
+    ``out``, as the first pair did, and about 1.6 Tohm at ff_hot, which with the 200 fF Cf put
+    f_low at 0.56 Hz (schematic). Cin and Cf are therefore doubled to 2 x 40 pF and
+    2 x 400 fF, which keeps the gain at 100 and halves f_low. The cost is about 80 000 um2 of
+    MIM area; the divider penalty on the input noise falls a little.
 
 Testbenches and the trim procedure
 ----------------------------------
@@ -163,6 +183,13 @@ Testbenches and the trim procedure
    code 15 and 151.4 Hz at ss with 0.7 x, and at c = 3, code 1 and 151.9 Hz at ff_hot with
    1.3 x.
 
+10. ngspice's ``let`` reads ``>`` as output redirection, so ``let x = a > 10m`` wrote a file
+    named ``10m`` and set x to a. The linear-point check uses ``gt``, starts at 0 so that a node
+    it cannot read leaves it failed, and has tests on known levels in both directions.
+11. An ``option klu`` inside a sourced script did not reach the circuit after ``reset`` (the
+    log still said Sparse 1.3), while the same lines in the deck's own control section did.
+    The solver ladder (Sparse 1.3, then KLU from a reset) therefore sits in each deck, and only
+    the check is sourced.
 Layout
 ------
 
