@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CHANNEL_BENCHES := ac tran power ota stab
 
-.PHONY: all characterise setup netlists layout layout-ota layout-pseudo layout-settle layout-caps layout-core gmid unit signoff test crossings channel-crossings long-runs plots clean
+.PHONY: all characterise setup netlists layout layout-ota layout-pseudo layout-settle layout-caps layout-core gmid unit signoff test crossings channel-crossings long-runs layout-png plots clean
 
 all: characterise
 
@@ -86,6 +86,11 @@ channel-crossings: setup netlists layout
 # the table goes to doc/long_runs.rst
 long-runs: setup netlists layout
 	$(PYTHON) bench/long_runs.py
+
+# picture of the drawn core for the README, from its GDS, with KLayout's Python module
+PYTHON_EXE ?= python3
+layout-png: layout
+	$(PYTHON_EXE) doc/layout_png.py
 
 # main curves at tt for the README, written to doc/plots by doc/plots.py
 plots: setup netlists

@@ -1,0 +1,59 @@
+#!/usr/bin/env python3
+"""Picture of the drawn core from its GDS, for the README: doc/plots/core_layout.png.
+
+Run with the klayout module (make layout-png, which uses $PYTHON_EXE) after make layout.
+"""
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import klayout.lay as lay
+
+ROOT = Path(__file__).resolve().parent.parent
+GDS = ROOT / "build/gds/ember_core.gds"
+PNG = ROOT / "doc/plots/core_layout.png"
+
+# sky130 drawing layers shown, bottom up: n-well, diffusion, poly, metals, MIM
+# (layer, datatype), colour, name, KLayout dither pattern (0 solid, 2 and up stipples)
+LAYERS = [((64, 20), "#e8e8c8", "nwell", 0), ((65, 20), "#40a040", "diff", 0), ((66, 20), "#c03030", "poly", 0),
+          ((67, 20), "#a0a0ff", "li1", 2), ((68, 20), "#4060ff", "met1", 3), ((69, 20), "#c060c0", "met2", 4),
+          ((70, 20), "#40c0c0", "met3", 5), ((89, 44), "#ff8080", "capm", 2), ((71, 20), "#e0a020", "met4", 6),
+          ((72, 20), "#808080", "met5", 7)]
+
+
+def main():
+    if not GDS.is_file():
+        print(f"error: {GDS} is missing; run make layout first")
+        return 1
+    layout = db.Layout()
+    layout.read(str(GDS))
+    top = layout.top_cell()
+    if top.name != "ember_core":
+        print(f"error: top cell is {top.name}, not ember_core")
+        return 1
+    view = lay.LayoutView()
+    index = view.load_layout(str(GDS), True)
+    view.clear_layers()
+    for (layer, datatype), colour, name, dither in LAYERS:
+        props = lay.LayerProperties()
+        props.source = f"{layer}/{datatype}@{index + 1}"
+        props.fill_color = int(colour[1:], 16)
+        props.frame_color = int(colour[1:], 16)
+        props.dither_pattern = dither
+        props.name = name
+        view.insert_layer(view.end_layers(), props)
+    view.max_hier()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.zoom_fit()
+    PNG.parent.mkdir(parents=True, exist_ok=True)
+    view.save_image(str(PNG), 900, 900)
+    box = top.dbbox()
+    print(f"core_width_um = {box.width():.1f}")
+    print(f"core_height_um = {box.height():.1f}")
+    print(f"core_area_um2 = {box.width() * box.height():.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
