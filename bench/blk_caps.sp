@@ -71,8 +71,8 @@ foreach setting 0 1 2 3
 end
 
 * Both sides must agree
-* The drawn sides differ by a few tenths of a fF of wiring, well inside 0.1 %; a missing unit
-* moves one side by 10 %.
+* The drawn sides differ by a few tenths of a fF of wiring, well inside 0.1 %, and a missing
+* unit moves one side by 5 %.
 let side_cin = abs($cin_n/$cin_p - 1)
 let side_cf = abs($cf_n/$cf_p - 1)
 if side_cin > 1e-3 | side_cf > 1e-3 | $cin_n < 1e-12

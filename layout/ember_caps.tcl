@@ -20,10 +20,12 @@ proc port_label {name layer index x1 y1 x2 y2} {
 # here. The plate's m3 reaches 1 um below the MIM cap to hold the via2 taps clear of it.
 set pitch_x 33.5
 set pitch_y 35.05
+set columns 8
 set base_y 14.0
 set top_y [expr {$base_y + 7 * $pitch_y - 2.0}]
 set cell_top [expr {$top_y + 12.0}]
-set cl_x 203.0
+set ring_x [expr {($columns + 1) * $pitch_x}]
+set cl_x [expr {$ring_x + $pitch_x + 2.0}]
 set strip_p 9.0
 set strip_n 22.5
 
@@ -73,14 +75,15 @@ proc bridge {x y direction} {
 }
 
 # Cin core
-# One site per entry: column, row and side (p: xp over inp, n: xn over inn). Both sides are
-# point-symmetric about the core's centre, so they share one centroid.
+# One site per entry: column, row and side (p: xp over inp, n: xn over inn). The left half is
+# a checkerboard and the right half its image through the core's centre, so both sides share
+# one centroid. With an even column count the two halves meet with a seam down the middle.
 set cin_sites {
-    {1 1 p} {2 1 n} {3 1 p} {4 1 n}
-    {1 2 n} {2 2 p} {3 2 n} {4 2 p}
-    {1 3 p} {2 3 n} {3 3 n} {4 3 p}
-    {1 4 p} {2 4 n} {3 4 p} {4 4 n}
-    {1 5 n} {2 5 p} {3 5 n} {4 5 p}
+    {1 1 n} {2 1 p} {3 1 n} {4 1 p} {5 1 p} {6 1 n} {7 1 p} {8 1 n}
+    {1 2 p} {2 2 n} {3 2 p} {4 2 n} {5 2 n} {6 2 p} {7 2 n} {8 2 p}
+    {1 3 n} {2 3 p} {3 3 n} {4 3 p} {5 3 p} {6 3 n} {7 3 p} {8 3 n}
+    {1 4 p} {2 4 n} {3 4 p} {4 4 n} {5 4 n} {6 4 p} {7 4 n} {8 4 p}
+    {1 5 n} {2 5 p} {3 5 n} {4 5 p} {5 5 p} {6 5 n} {7 5 p} {8 5 n}
 }
 foreach site $cin_sites {
     lassign $site column row side
@@ -92,14 +95,14 @@ foreach site $cin_sites {
 }
 
 # Dummy ring, both plates on vss
-for {set column 0} {$column < 6} {incr column} {
+for {set column 0} {$column <= $columns + 1} {incr column} {
     for {set row 0} {$row < 7} {incr row} {
-        if {$column > 0 && $column < 5 && $row > 0 && $row < 6} continue
+        if {$column > 0 && $column <= $columns && $row > 0 && $row < 6} continue
         set x [site_x $column]
         set y [site_y $row]
         dummy $x $y
-        if {($row == 0 || $row == 6) && $column < 5} { bridge $x $y h }
-        if {($column == 0 || $column == 5) && $row < 6} { bridge $x $y v }
+        if {($row == 0 || $row == 6) && $column <= $columns} { bridge $x $y h }
+        if {($column == 0 || $column == $columns + 1) && $row < 6} { bridge $x $y v }
     }
 }
 
@@ -108,7 +111,7 @@ for {set column 0} {$column < 6} {incr column} {
 # (xn on m4, xp on m5 above it), so each side's wiring stays on its own edge.
 set strip_bottom [expr {[site_y 1] + 15.7}]
 set tab_top [expr {[site_y 5] + 0.9}]
-for {set column 1} {$column < 5} {incr column} {
+for {set column 1} {$column <= $columns} {incr column} {
     set x [site_x $column]
     set xp_strip [expr {$x + $strip_p}]
     set xn_strip [expr {$x + $strip_n}]
@@ -121,10 +124,43 @@ for {set column 1} {$column < 5} {incr column} {
     rect m5 [expr {$xn_strip - 1.2}] $strip_bottom [expr {$xn_strip + 1.2}] [expr {$top_y + 4.4}]
     rect via4 [expr {$xn_strip - 0.7}] [expr {$top_y + 2.5}] [expr {$xn_strip + 0.7}] [expr {$top_y + 3.9}]
 }
-rect m3 54.5 10.0 158.0 12.0
-rect m2 30.0 6.0 143.5 8.0
-rect m4 54.5 [expr {$top_y + 2.0}] 220.0 [expr {$top_y + 4.4}]
-rect m5 41.3 [expr {$top_y + 6.4}] 266.125 [expr {$top_y + 8.8}]
+set last_x [site_x $columns]
+rect m3 54.5 10.0 [expr {$last_x + $strip_n + 1.5}] 12.0
+rect m2 30.0 6.0 [expr {$last_x + $strip_p + 0.5}] 8.0
+
+# Cf pair
+# Each 13.99 um plate is contacted at its upper edge, and its via4 sits 2.35 um beyond the
+# plate's m3, to keep the m4 and m5 over the bottom plate (parasitic on Cf) to a fraction of
+# a fF. Both top plates leave the same way, so the two sides see the same wiring.
+set cf_size 13.99
+proc small_unit {x y} {
+    set size $::cf_size
+    set xc [expr {$x + $size / 2.0}]
+    set edge [expr {$y + $size + 0.2}]
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + $size + 0.2}] $edge
+    rect mimcap $x $y [expr {$x + $size}] [expr {$y + $size}]
+    rect m4 [expr {$xc - 0.405}] [expr {$y + $size - 1.005}] [expr {$xc + 0.405}] [expr {$edge + 2.35}]
+    rect mimcc [expr {$xc - 0.4}] [expr {$y + $size - 1.0}] [expr {$xc + 0.4}] [expr {$y + $size - 0.2}]
+    rect m4 [expr {$xc - 0.9}] [expr {$edge + 2.35}] [expr {$xc + 0.9}] [expr {$edge + 4.15}]
+    rect via4 [expr {$xc - 0.7}] [expr {$edge + 2.55}] [expr {$xc + 0.7}] [expr {$edge + 3.95}]
+    return $xc
+}
+set cf_y 238.0
+set cf_strip_y [expr {$cf_y + $cf_size + 2.25}]
+
+set cfn_x [expr {$cl_x + 10.0}]
+set xc [small_unit $cfn_x $cf_y]
+rect m5 [expr {$xc - 1.2}] $cf_strip_y [expr {$xc + 1.2}] [expr {$top_y + 4.4}]
+rect via4 [expr {$xc - 0.7}] [expr {$top_y + 2.5}] [expr {$xc + 0.7}] [expr {$top_y + 3.9}]
+rect m4 54.5 [expr {$top_y + 2.0}] [expr {$xc + 1.2}] [expr {$top_y + 4.4}]
+
+set cfp_x [expr {$cl_x + 57.0}]
+set xc [small_unit $cfp_x $cf_y]
+rect m5 [expr {$xc - 1.2}] $cf_strip_y [expr {$xc + 1.2}] [expr {$top_y + 8.8}]
+rect m5 41.3 [expr {$top_y + 6.4}] [expr {$xc + 1.2}] [expr {$top_y + 8.8}]
+set vcm_x [expr {$cfp_x + $cf_size + 2.2}]
+rect m3 [expr {$cfp_x + $cf_size + 0.2}] [expr {$cf_y + 3.0}] [expr {$vcm_x + 2.0}] [expr {$cf_y + 7.0}]
+rect m3 $vcm_x [expr {$cf_y + 3.0}] [expr {$vcm_x + 2.0}] $cell_top
 
 # CL block
 # Row 0 holds the switched units (bottom plates bl12 to bl14), rows 1 to 4 the fixed ones.
@@ -140,40 +176,17 @@ for {set column 0} {$column < 3} {incr column} {
     }
     rect m5 [expr {$tap - 1.2}] [expr {[site_y 0] + 15.7}] [expr {$tap + 1.2}] 190.9
 }
-rect m5 217.55 188.5 286.95 190.9
+rect m5 [expr {$cl_x + 14.55}] 188.5 [expr {$cl_x + 83.95}] 190.9
 for {set row 1} {$row < 5} {incr row} {
     set y [site_y $row]
-    rect m3 199.0 [expr {$y + 3}] $cl_x [expr {$y + 30}]
+    rect m3 [expr {$cl_x - 4.0}] [expr {$y + 3}] $cl_x [expr {$y + 30}]
 }
 
-# Cf pair
-# The top plate is contacted at its upper edge and its via4 sits 2.35 um beyond the plate,
-# to keep the m4 and m5 over the bottom plate (parasitic on Cf) to a fraction of a fF.
-# Both top plates leave the same way, so the two sides see the same wiring.
-proc small_unit {x y} {
-    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 10.05}] [expr {$y + 10.05}]
-    rect mimcap $x $y [expr {$x + 9.85}] [expr {$y + 9.85}]
-    rect m4 [expr {$x + 4.52}] [expr {$y + 8.845}] [expr {$x + 5.33}] [expr {$y + 12.4}]
-    rect mimcc [expr {$x + 4.525}] [expr {$y + 8.85}] [expr {$x + 5.325}] [expr {$y + 9.65}]
-    rect m4 [expr {$x + 4.025}] [expr {$y + 12.4}] [expr {$x + 5.825}] [expr {$y + 14.2}]
-    rect via4 [expr {$x + 4.225}] [expr {$y + 12.6}] [expr {$x + 5.625}] [expr {$y + 14.0}]
-}
-set cf_y 240.0
-
-set cfn_x 213.0
-small_unit $cfn_x $cf_y
-rect m5 [expr {$cfn_x + 3.725}] [expr {$cf_y + 12.1}] [expr {$cfn_x + 6.125}] [expr {$top_y + 4.4}]
-rect via4 [expr {$cfn_x + 4.225}] [expr {$top_y + 2.5}] [expr {$cfn_x + 5.625}] [expr {$top_y + 3.9}]
-rect m3 216.0 232.0 220.0 [expr {$cf_y - 0.2}]
-rect m4 216.75 188.5 220.75 234.0
-rect via4 218.05 189.0 219.45 190.4
-rect via3 217.7 232.6 218.3 233.2
-
-set cfp_x 260.0
-small_unit $cfp_x $cf_y
-rect m5 [expr {$cfp_x + 3.725}] [expr {$cf_y + 12.1}] [expr {$cfp_x + 6.125}] [expr {$top_y + 8.8}]
-rect m3 [expr {$cfp_x + 10.05}] 243.0 274.0 247.0
-rect m3 272.0 243.0 274.0 $cell_top
+# out to the bottom plate of Cfn
+rect m4 [expr {$cl_x + 13.75}] 188.5 [expr {$cl_x + 17.75}] [expr {$cf_y - 6.0}]
+rect via4 [expr {$cl_x + 15.05}] 189.0 [expr {$cl_x + 16.45}] 190.4
+rect m3 [expr {$cl_x + 13.0}] [expr {$cf_y - 8.0}] [expr {$cl_x + 17.0}] [expr {$cf_y - 0.2}]
+rect via3 [expr {$cl_x + 14.7}] [expr {$cf_y - 7.4}] [expr {$cl_x + 15.3}] [expr {$cf_y - 6.8}]
 
 # CL switches
 # One nfet_01v8 under each switched unit: drain up to the bottom plate on m2, source and
@@ -205,19 +218,21 @@ rect m1 [expr {$switch_x(1) - 0.145}] 1.0 [expr {$switch_x(2) + 0.145}] 1.5
 foreach column {0 1} { rect m1 [expr {$switch_x($column) - 0.5}] 0.0 [expr {$switch_x($column) + 0.5}] 0.5 }
 
 # vss bus and its tie to the dummy ring
-rect m3 168.0 10.0 301.5 12.0
-rect m3 170.0 12.0 198.0 [site_y 0]
+set vss_x [expr {$cl_x + 93.0}]
+rect m3 [expr {$ring_x + 0.5}] 10.0 [expr {$cl_x + 98.5}] 12.0
+rect m3 [expr {$ring_x + 2.5}] 12.0 [expr {$ring_x + 30.5}] [site_y 0]
 
 # Port stubs
+set out_x [expr {$cl_x + 79.0}]
 rect via2 30.7 6.7 31.3 7.3
 rect m3 30.0 0.0 32.0 8.0
 rect m3 60.0 0.0 62.0 12.0
-rect m3 296.0 0.0 300.0 12.0
+rect m3 $vss_x 0.0 [expr {$vss_x + 4.0}] 12.0
 rect m4 100.0 [expr {$top_y + 6.4}] 102.4 $cell_top
 rect via4 100.5 [expr {$top_y + 6.9}] 101.9 [expr {$top_y + 8.3}]
 rect m4 110.0 [expr {$top_y + 4.4}] 112.0 $cell_top
-rect m4 282.0 188.5 286.0 $cell_top
-rect via4 283.3 189.0 284.7 190.4
+rect m4 $out_x 188.5 [expr {$out_x + 4.0}] $cell_top
+rect via4 [expr {$out_x + 1.3}] 189.0 [expr {$out_x + 2.7}] 190.4
 
 # Ports, in the schematic's order
 set edge [expr {$cell_top - 1.0}]
@@ -225,9 +240,9 @@ port_label inp metal3 1 30.0 0.0 32.0 1.0
 port_label inn metal3 2 60.0 0.0 62.0 1.0
 port_label xp metal4 3 100.0 $edge 102.4 $cell_top
 port_label xn metal4 4 110.0 $edge 112.0 $cell_top
-port_label out metal4 5 282.0 $edge 286.0 $cell_top
-port_label vcm metal3 6 272.0 $edge 274.0 $cell_top
-port_label vss metal3 7 296.0 0.0 300.0 1.0
+port_label out metal4 5 $out_x $edge [expr {$out_x + 4.0}] $cell_top
+port_label vcm metal3 6 $vcm_x $edge [expr {$vcm_x + 2.0}] $cell_top
+port_label vss metal3 7 $vss_x 0.0 [expr {$vss_x + 4.0}] 1.0
 port_label c0 metal1 8 [expr {$switch_x(0) - 0.5}] 0.0 [expr {$switch_x(0) + 0.5}] 0.5
 port_label c1 metal1 9 [expr {$switch_x(1) - 0.5}] 0.0 [expr {$switch_x(1) + 0.5}] 0.5
 
