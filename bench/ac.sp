@@ -48,7 +48,7 @@ let band_ref_hz = 20
 source bench/measure/band.ctl
 
 * R of the feedback pseudoresistor at its own operating point, from f_low and the nominal Cf
-let rp = 1/(2*pi*f_low_hz*200f)/1e12
+let rp = 1/(2*pi*f_low_hz*400f)/1e12
 echo "r_pseudo_tohm = $&rp"
 .endc
 .end

@@ -16,7 +16,7 @@ cdrive drive inn 1e3
 vin drive 0 dc 0 ac 1
 cload out 0 26p
 cnext out 0 1p
-cfb out inn 200f
+cfb out inn 400f
 .nodeset v(out)={0.45*vdd} v(inn)={0.45*vdd} v(loop)={0.45*vdd}
 
 * output held at vcm for Gm and Cp, inputs at the same common mode

@@ -11,7 +11,7 @@ voff off 0 dc {vdd}
 
 * Floating node as xp: Cin, the OTA gate and one pseudoresistor to vcm
 * Each block has its own substrate source so that its leakage can be read.
-cin x 0 20p
+cin x 0 40p
 cgate x 0 2p
 iinj 0 x dc 0 ac 0
 Xpr_f x c wf off 0 ember_pseudo
