@@ -24,6 +24,13 @@ xcore vdd 0 inp inn xp xn out vcm ib settle c0 c1 wellp welln ember_core
 xwells wellp welln 0 ember_wells
 cload out 0 1p
 
+* Newton's start and its iteration limits
+* At ss_cold the op with the default 100 iterations failed gmin and source stepping even from
+* nodesets on every node of a settled power-up, and its transient op left vcm at 50 mV; with
+* 1000 iterations it converges from these two nodesets alone. itl2 gives the sweep's points the same.
+.options itl1=1000 itl2=1000
+.nodeset v(vcm)={0.45*vdd} v(out)={0.45*vdd}
+
 * Tail replica for its saturation voltage
 * The extracted core has no named devices, so a kit device with the tail's size, gate on ib
 * and drain on the tail's own net gives Vdsat at the tail's bias.
@@ -31,7 +38,32 @@ btail rd 0 v = v(xcore.xota_tail)
 xrep rd ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=10 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 .control
-op
+* Operating point in the unity loop
+* At ss_cold the first solver's op fell back to the transient op and landed with vcm at 50 mV.
+* As in the channel decks, the op is tried with Sparse 1.3, then with KLU from a reset circuit,
+* and the first one with vcm within 20 mV of 0.45 vdd and out within 100 mV of vcm is kept.
+let op_try = 0
+let op_ok = 0
+while op_try < 2 & op_ok = 0
+  if op_try = 1
+    reset
+    option klu
+  end
+  op
+  let op_cm_err = abs(v(vcm) - 0.45*v(vdd))
+  let op_out_err = abs(v(out) - v(vcm))
+  let op_off = (op_cm_err gt 20m) | (op_out_err gt 100m)
+  if op_off = 0
+    let op_ok = 1
+  else
+    echo "note: op off its point: vcm $&op_cm_err from 0.45 vdd, out $&op_out_err from vcm"
+  end
+  let op_try = op_try + 1
+end
+if op_ok = 0
+  echo "error: unity loop off its point with both solvers"
+  quit 1
+end
 let margin = (v(vdd) - v(xcore.xota_tail) - abs(@m.xrep.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1000
 echo "tail_margin_mv = $&margin"
 let cm = v(vcm)
@@ -44,6 +76,9 @@ let offset_mv = offset*1000
 echo "input_offset_mv = $&offset_mv"
 alterparam kfb = 0
 reset
+if op_try = 2
+  option klu
+end
 let lower = offset - 2u
 let upper = offset + 2u
 dc vdelta $&lower $&upper 1u

@@ -190,6 +190,14 @@ Testbenches and the trim procedure
     log still said Sparse 1.3), while the same lines in the deck's own control section did.
     The solver ladder (Sparse 1.3, then KLU from a reset) therefore sits in each deck, and only
     the check is sourced.
+12. On the extracted core the ``ota`` deck's op at ss_cold failed gmin and source stepping with
+    both solvers, and the transient op left vcm at 50 mV, so the deck stopped with no figure.
+    Nodesets on all 677 nodes, taken from a settled 10 ms power-up transient at the same point,
+    did not help; Newton ran out of its default 100 iterations. With ``itl1`` and ``itl2`` at
+    1000, as the channel fixture already had, the op converges from the nodesets on vcm and
+    ``out`` alone (98.79 dB at ss_cold). The deck also got the solver ladder and a check that
+    vcm and ``out`` are at their point.
+
 Layout
 ------
 
@@ -214,3 +222,19 @@ Layout
    left 0.024 dB of margin on the ratio at ss_hot. It is now contacted at its upper edge.
 7. The ``blk_caps`` testbench drove two nodes at once. On the extracted array ``inp`` couples
    41 fF to ``xn``, so each node is now driven alone.
+8. Capacitors, doubled Cin: the 8 x 5 core was first filled as one checkerboard, which is not
+   point-symmetric with an even column count, so the two sides' centroids fell one pitch
+   apart. The left half is now a checkerboard and the right half its image through the core's
+   centre; the two sides share one centroid and meet with a seam down the middle.
+9. Capacitors, doubled Cf: the ratio Cin/Cf reads 0.07 dB low at ss and 0.07 dB high at ff on
+   the extracted array (``blk_caps``), because the MIM model's perimeter term moves more over
+   the corners than its area term and weighs more on the small Cf. It is left as it is: the
+   ratio stays inside the gain row with 0.15 dB of margin at ss_hot.
+10. The planted fault of minimum-length pseudoresistors was a patch to the schematic only. Once
+    the channel runs on the extracted core, that patch no longer reaches the simulated circuit,
+    and since the schematic must match the layout, the fault is now drawn: the patch sets the
+    gate length to 0.15 um in the pseudoresistor's Magic script, moves the narrow gates' poly
+    contacts onto pads beside them, and changes the schematic to match, so that the faulted
+    cell stays DRC-clean and LVS-matched. On the extracted core at ff_hot it puts f_low at
+    14.2 Hz against 0.28 Hz. A first try at L = 0.5 um moved f_low only to 0.31 Hz, inside the
+    limit, so it would not have been caught, and was dropped.
