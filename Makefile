@@ -11,6 +11,7 @@ all: characterise
 
 setup:
 	@command -v ngspice >/dev/null || { apt-get update && apt-get install -y ngspice; }
+	@command -v magic >/dev/null || { apt-get update && apt-get install -y magic; }
 	@command -v $(SIGNOFF) >/dev/null || { echo "error: the signoff command is not installed"; exit 1; }
 	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest
 
@@ -49,7 +50,7 @@ layout-core: layout-ota layout-pseudo layout-settle layout-caps
 gmid:
 	$(PYTHON) gmid/gmid.py
 
-characterise: setup netlists
+characterise: setup netlists layout
 	$(SIGNOFF) sim signoff/ember.toml trim --corner tt
 	@for bench in $(CHANNEL_BENCHES); do $(SIGNOFF) sim signoff/ember.toml $$bench --corner tt || exit 1; done
 
@@ -69,8 +70,8 @@ clean:
 
 # crossings of the ranges on each block's own testbench, outside CI; results go to build/crossings.txt
 CROSSINGS := ss_cold ff_hot_low ss_passives_low ff_passives_high
-BLOCK_BENCHES := blk_ota blk_dac blk_cmref blk_pseudo blk_settle blk_caps
-crossings: setup netlists
+BLOCK_BENCHES := blk_ota blk_dac blk_cmref blk_pseudo blk_settle blk_caps blk_core
+crossings: setup netlists layout
 	@mkdir -p build
 	@: > build/crossings.txt
 	@for corner in $(CROSSINGS); do for bench in $(BLOCK_BENCHES); do \
@@ -93,6 +94,6 @@ layout-png: layout
 	$(PYTHON_EXE) doc/layout_png.py
 
 # main curves at tt for the README, written to doc/plots by doc/plots.py
-plots: setup netlists
+plots: setup netlists layout
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) doc/plots.py

@@ -81,22 +81,43 @@ def write_config(path, corner_list, benches, title):
     return path
 
 
+def parse_figures(stdout, bench, corner):
+    """Figures of the line "BENCH CORNER: name=value, ..." that signoff sim prints, as text."""
+    figures = {}
+    for line in stdout.splitlines():
+        match = RESULT.match(line)
+        if match and match.group(1) == bench and match.group(2) == corner:
+            for item in match.group(3).split(", "):
+                name, _, value = item.partition("=")
+                figures[name.strip()] = value.strip()
+    return figures
+
+
+def solver_note(bench, logs):
+    """How the deck found its op, from its ngspice logs: the ac deck tries Sparse 1.3, then KLU.
+
+    The power deck starts from a power-up transient and the trim procedure retries inside
+    its own ngspice process without a log line, so neither gets a note.
+    """
+    if bench != "ac":
+        return ""
+    if not logs:
+        return "no ngspice log"
+    missed = sum("note: op off the linear point" in text for text in logs)
+    return "KLU after Sparse 1.3 missed the point" if missed else "Sparse 1.3"
+
+
 def run(config, bench, corner, samples=0):
     out = config.parent / f"{bench}.{corner}"
     result = subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corner,
                              "--samples", str(samples), "--out", str(out)], cwd=ROOT, capture_output=True,
                             text=True)
     (config.parent / f"{bench}.{corner}.txt").write_text(result.stdout + result.stderr)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = RESULT.match(line)
-        if match and match.group(1) == bench and match.group(2) == corner:
-            for item in match.group(3).split(", "):
-                name, _, value = item.partition("=")
-                figures[name.strip()] = value.strip()
+    figures = parse_figures(result.stdout, bench, corner)
+    logs = [log.read_text(errors="replace") for log in sorted(out.glob("spec/*/*/run.log"))]
     errors = [line.strip() for line in (result.stdout + result.stderr).splitlines()
               if "error" in line.lower() and "row" not in line.lower()][:2]
-    return bench, corner, figures, errors
+    return bench, corner, figures, errors, solver_note(bench, logs)
 
 
 def judge(bench, figures, errors):
@@ -106,7 +127,11 @@ def judge(bench, figures, errors):
         if text is None:
             misses.append(f"{name} missing")
             continue
-        values = [float(v) for v in text.split("..")]
+        try:
+            values = [float(v) for v in text.split("..")]
+        except ValueError:
+            misses.append(f"{name} unreadable: {text}")
+            continue
         if (low is not None and min(values) < low) or (high is not None and max(values) > high):
             misses.append(f"{name} {text}")
     if not figures:
@@ -129,11 +154,11 @@ def main():
         results = list(pool.map(lambda job: run(config, *job), jobs))
 
     rows = []
-    for bench, corner, figures, errors in results:
+    for bench, corner, figures, errors, solver in results:
         misses = judge(bench, figures, errors)
         shown = ", ".join(f"{name} {figures[name]}" for name, _, _ in CHECKS[bench] if name in figures)
-        rows.append((bench, corner, shown or "none", "; ".join(misses) or "met"))
-        print(f"{bench} {corner}: {shown or 'no figures'} -> {rows[-1][3]}")
+        rows.append((bench, corner, shown or "none", solver or "-", "; ".join(misses) or "met"))
+        print(f"{bench} {corner}: {shown or 'no figures'} [{solver or '-'}] -> {rows[-1][4]}")
     netlist = "extracted core" if any("layout" in cell for cell in tomllib.loads(
         (ROOT / "signoff/ember.toml").read_text()).get("cell", [])) else "schematic"
     text = ["Channel at the crossings of the ranges", "=" * 38, "",
@@ -141,11 +166,18 @@ def main():
             "outside CI. Corner names give process, supply (1.62 or 1.98 V), temperature and the passive",
             "setting (resistors and capacitors both low or high). The trim bench runs at each process and",
             "passive setting, at its own 27 C and 1.8 V, and measures noise there. A miss names the figure",
-            "outside the specification's limit or the own row's, or says that the run gave no figure.", "",
+            "outside the specification's limit or the own row's, or says that the run gave no figure.",
+            "The op column says which solver gave the ac deck its operating point at the linear point",
+            "(the deck tries Sparse 1.3, then KLU from a reset circuit). The power deck starts from a",
+            "power-up transient, and the trim procedure retries its op without a log line, so both",
+            "show a dash.", "",
             ".. list-table::", "   :header-rows: 1", "", "   * - bench", "     - corner", "     - figures",
-            "     - result"]
-    for bench, corner, shown, result in rows:
-        text += [f"   * - {bench}", f"     - {corner}", f"     - {shown}", f"     - {result}"]
+            "     - op", "     - result"]
+    for bench, corner, shown, solver, result in rows:
+        text += [f"   * - {bench}", f"     - {corner}", f"     - {shown}", f"     - {solver}", f"     - {result}"]
+    fallbacks = sum(row[3].startswith("KLU") for row in rows)
+    met = sum(row[4] == "met" for row in rows)
+    text += ["", f"{met} of {len(rows)} runs met every figure; {fallbacks} ac runs needed KLU after Sparse 1.3."]
     (ROOT / "doc/channel_crossings.rst").write_text("\n".join(text) + "\n")
     return 0
 

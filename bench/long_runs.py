@@ -34,25 +34,25 @@ BENCHES = [
 ]
 # run name: bench, corner, samples, figures with their limits
 RUNS = {
-    "trim_mm": [("trim_mm", corner, 10, [("fh_i0p7_hz", 142.5, 157.5), ("fh_i1p0_hz", 142.5, 157.5),
-                                         ("fh_i1p3_hz", 142.5, 157.5)]) for corner in ("ss_hot", "ff_hot")],
+    # the coarse setting and the fine code are shown beside each f_H, with no limit of their own
+    "trim_mm": [("trim_mm", corner, 10, [(name.format(current), *limits) for current in ("i0p7", "i1p0", "i1p3")
+                                         for name, *limits in (("coarse_{}", None, None), ("code_{}", None, None),
+                                                               ("fh_{}_hz", 142.5, 157.5))])
+                for corner in ("ss_hot", "ff_hot")],
     "f_low_mm": [("ac", "ff_hot", 100, [("f_low_hz", None, 0.5)])],
     "fh_temps": [("fh_temps", corner, 0, [(f"fh_held_t{temp}_v1800_hz", 110, 195) for temp in range(0, 71, 10)])
                  for corner in ("tt_180", "ss_180", "ff_180")],
 }
 LINE = re.compile(r"^(\w+) (\S+)( mismatch)?: (.*)$")
-ITEM = re.compile(r"^(\w+)=([-+0-9.eE]+)(?:\.\.([-+0-9.eE]+))?")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+# a mismatch line gives "least..greatest(sigma s)"
+ITEM = re.compile(rf"^(\w+)=({NUMBER})(?:\.\.({NUMBER}))?(?:\(sigma {NUMBER}\))?$")
 
 
-def run(config, bench, corner, samples):
-    out = BUILD / f"{bench}.{corner}"
-    result = subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corner,
-                             "--samples", str(samples), "--out", str(out)], cwd=ROOT, capture_output=True,
-                            text=True)
-    text = result.stdout + result.stderr
-    (BUILD / f"{bench}.{corner}.txt").write_text(text)
+def parse_lines(stdout, bench, corner):
+    """Nominal figures and mismatch ranges (least, greatest) of one bench at one corner."""
     nominal, spread = {}, {}
-    for line in result.stdout.splitlines():
+    for line in stdout.splitlines():
         match = LINE.match(line)
         if not match or match.group(1) != bench or match.group(2) != corner:
             continue
@@ -62,6 +62,17 @@ def run(config, bench, corner, samples):
             if found:
                 low = float(found.group(2))
                 target[found.group(1)] = (low, float(found.group(3)) if found.group(3) else low)
+    return nominal, spread
+
+
+def run(config, bench, corner, samples):
+    out = BUILD / f"{bench}.{corner}"
+    result = subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corner,
+                             "--samples", str(samples), "--out", str(out)], cwd=ROOT, capture_output=True,
+                            text=True)
+    text = result.stdout + result.stderr
+    (BUILD / f"{bench}.{corner}.txt").write_text(text)
+    nominal, spread = parse_lines(result.stdout, bench, corner)
     errors = [line.strip() for line in text.splitlines() if line.lower().startswith("error")][:3]
     return nominal, spread, errors, result.returncode
 

@@ -98,6 +98,9 @@ Pseudoresistor and fast-settle switch
    parasitics on Cf. The shelf's frequency follows R, so it moves up towards the band when hot,
    and the gain at 20 Hz is 39.32 dB at ss_hot against 39.69 dB at tt. The gain rows still pass;
    the shelf is left open.
+   With the series pair and Cf at 400 fF, on the extracted core, the shelf is not seen at tt:
+   39.97 dB at 0.1 Hz, 39.96 dB at 1 Hz and 39.88 dB at 20 Hz, where the upper corner takes
+   0.08 dB (the ``ac`` run of ``make plots``). Other corners were not looked at for it.
 
 10. Drawing the annular half failed. Magic's full rules refuse a bent gate (poly.11, and 45
     degree poly too), so a square ring never passes DRC, although Magic extracts it. Four
@@ -181,7 +184,8 @@ Testbenches and the trim procedure
    trim procedure steps the coarse setting when the fine search ends at a range end on the
    wrong side of 150 Hz. On the schematic (``signoff sim ... trim``) the search lands at c = 0,
    code 15 and 151.4 Hz at ss with 0.7 x, and at c = 3, code 1 and 151.9 Hz at ff_hot with
-   1.3 x.
+   1.3 x. In ``signoff run signoff/ember.toml`` on the extracted core the same searches land at
+   149.09 Hz and 151.51 Hz.
 
 10. ngspice's ``let`` reads ``>`` as output redirection, so ``let x = a > 10m`` wrote a file
     named ``10m`` and set x to a. The linear-point check uses ``gt``, starts at 0 so that a node
@@ -197,6 +201,12 @@ Testbenches and the trim procedure
     1000, as the channel fixture already had, the op converges from the nodesets on vcm and
     ``out`` alone (98.79 dB at ss_cold). The deck also got the solver ladder and a check that
     vcm and ``out`` are at their point.
+13. The first ``make long-runs`` printed every mismatch figure as missing, while the runs
+    themselves had finished. Its reader took a figure as one run of digits, dots and exponent
+    letters, so ``147.1..153.3`` did not split into least and greatest, and signoff's mismatch
+    lines end each range with ``(sigma s)``, which it did not expect. The reader now matches a
+    number, an optional ``..`` and second number, and an optional sigma, and has tests on both
+    forms and on a garbled sigma; the runs were made again.
 
 Layout
 ------
@@ -228,13 +238,15 @@ Layout
    centre; the two sides share one centroid and meet with a seam down the middle.
 9. Capacitors, doubled Cf: the ratio Cin/Cf reads 0.07 dB low at ss and 0.07 dB high at ff on
    the extracted array (``blk_caps``), because the MIM model's perimeter term moves more over
-   the corners than its area term and weighs more on the small Cf. It is left as it is: the
-   ratio stays inside the gain row with 0.15 dB of margin at ss_hot.
+   the corners than its area term and weighs more on the small Cf. It is left as it is: in
+   ``signoff run signoff/ember_caps.toml`` the ratio is 39.952 dB at ss_hot, 0.15 dB above the
+   39.8 dB that the gain budget asks.
 10. The planted fault of minimum-length pseudoresistors was a patch to the schematic only. Once
     the channel runs on the extracted core, that patch no longer reaches the simulated circuit,
     and since the schematic must match the layout, the fault is now drawn: the patch sets the
     gate length to 0.15 um in the pseudoresistor's Magic script, moves the narrow gates' poly
     contacts onto pads beside them, and changes the schematic to match, so that the faulted
-    cell stays DRC-clean and LVS-matched. On the extracted core at ff_hot it puts f_low at
-    14.2 Hz against 0.28 Hz. A first try at L = 0.5 um moved f_low only to 0.31 Hz, inside the
+    cell stays DRC-clean and LVS-matched. In ``signoff run signoff/ember.toml`` on the
+    extracted core it puts f_low at 14.2 Hz at ss_hot and outside the limit at three of the
+    four corners, against 0.28 Hz at worst without it. A first try at L = 0.5 um moved f_low only to 0.31 Hz, inside the
     limit, so it would not have been caught, and was dropped.

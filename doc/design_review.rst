@@ -2,11 +2,14 @@ Design review
 =============
 
 The plan was reviewed before any circuit was designed, and its findings are R1 to R16. A second
-review of the plan added S1 to S4. Each row gives the failing case, its severity, the fix or the
-reason for none, the test or run that covers it, and the result now. Unless a row says otherwise,
-the results come from one ``signoff run signoff/ember.toml`` on the schematic (transistors, kit
-devices, estimated wire loads), at the corners tt, ss_hot, ss_cold and ff_hot, with the mismatch
-samples that the rows name.
+review of the plan added S1 to S4, and a review of the coarse trim added C1 and C2. Each row gives
+the failing case, its severity, the fix or the reason for none, the test or run that covers it,
+and the result now. Unless a row says otherwise, the results come from one
+``signoff run signoff/ember.toml`` in which ``ember_core`` is its drawn layout as Magic extracts it
+(devices and wiring capacitance, no wire resistance) and ``ember_dac``, ``ember_cmref`` and
+``ember_wells`` are their schematics, at the corners tt, ss_hot, ss_cold and ff_hot, with the
+mismatch samples that the rows name. Figures of a drawn cell's own configuration come from one
+``signoff run`` of it, on that cell's extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -24,13 +27,14 @@ samples that the rows name.
      - Every OTA PMOS is ``pfet_01v8_lvt``; the pair's n-wells sit on vdd so that the pair
        keeps its Vsd when leakage pulls the inputs low.
      - ``ota_headroom`` (own row), ``ota_gain``, ``function``, ``fh_held``
-     - Tail margin 349 mV at ss_cold; A0 98.8 dB or more; transient gain 39.27 to 39.75 dB.
+     - Tail margin 348 mV at ss_cold; A0 98.58 dB or more; transient gain 39.86 to 39.96 dB.
    * - R2
      - high
      - f_H without the finite loop gain is 5 to 11 % off.
      - A0 target 80 dB, Gm within 4 %, 1 pF on ``out`` in every channel bench.
      - ``trim_0p7``, ``trim_1p0``, ``trim_1p3``, ``ota_gain``
-     - 149.07 to 150.35 Hz after trim at tt; A0 98.8 dB. ``model_fh`` not yet (no model).
+     - 147.28 to 148.58 Hz after trim at tt; A0 98.58 dB or more. ``model_fh`` not yet (no
+       model).
    * - R3
      - high
      - ``xp`` relaxes over minutes after power-up, and ``power`` would measure a channel that
@@ -38,7 +42,7 @@ samples that the rows name.
      - ``settle`` pin and two switches; ``power`` ramps the supply with ``settle`` high and
        checks that xp has stopped moving.
      - ``power``, ``settle_time`` (own row), ``supply_current``
-     - xp within 5 mV after 0.38 to 0.65 ms; 0.841 uA at tt.
+     - xp within 5 mV after 0.54 to 0.89 ms; 0.841 uA at tt.
    * - R4
      - high
      - The model cannot read Cp from the netlist.
@@ -48,37 +52,44 @@ samples that the rows name.
    * - R5
      - high
      - A failed op silently becomes a 10 us transient and the figures come out wrong.
-     - Nodesets at vcm for xn, xp and the pseudoresistor midpoints; every channel deck sources
-       ``bench/measure/linear_point.ctl`` and stops with an error off the linear point; the
-       trim procedure checks every op and retries from a reset with the other solver.
-     - every channel deck at every corner; ``trim``
+     - Nodesets at vcm for xn, xp, out, vcm and the pseudoresistor wells; every channel deck
+       sources ``bench/measure/linear_check.ctl`` after its op, tries Sparse 1.3 and then KLU
+       from a reset, and stops with an error when neither lands at the linear point; the
+       ``ota`` deck does the same for its unity loop, with 1000 Newton iterations; the trim
+       procedure checks every op and retries from a reset with the other solver.
+     - every channel deck at every corner; ``trim``; the channel at the crossings
      - Every deck passes its check at all four corners. During design the check caught a
-       transient-op fallback at 0 C and 1.8 V (design notes, testbenches 4).
+       transient-op fallback at 0 C and 1.8 V (design notes, testbenches 4) and the ``ota``
+       deck's off-point op at ss_cold (testbenches 12).
    * - R6
      - high
      - The flicker budget counted the pair and the NMOS loads only.
      - All six devices budgeted; every mirror device at gm/ID 12 /V or less.
      - ``noise``; ``blk_ota`` breakdown
-     - 3.09 to 3.55 uVrms (limit 6); mirror gm/ID 9.0 and 6.3 /V at tt.
+     - 3.01 to 3.46 uVrms (limit 6); mirror gm/ID 9.0 and 6.3 /V at tt (``blk_ota`` breakdown
+       on the schematic, an earlier run, not made again).
    * - R7
      - high
      - The noise total was a tt figure.
      - Budget at the hot corners.
      - ``noise`` at every corner
-     - Worst 3.55 uVrms at ff_hot.
+     - Worst 3.46 uVrms at ff_hot.
    * - R8
      - high
      - 1.6 Tohm gives 0.57 Hz with Cf at its low corner and 0.66 Hz with mismatch.
-     - R of at least 2.2 Tohm at ff_hot.
-     - ``f_low``, ``f_low_mm``; ``blk_pseudo``
-     - 57.7 Tohm at the floating node's own operating point (``blk_pseudo``, ff_hot);
-       f_low 0.0149 Hz at ff_hot, 0.0163 Hz worst of 20 samples.
+     - R of at least 2.2 Tohm at ff_hot against 200 fF; with Cf doubled to 400 fF the same
+       corner needs R of at least 1.1 Tohm.
+     - ``f_low``, ``f_low_mm``; ``pseudo_r`` in ``signoff/ember_pseudo.toml``; 100 samples in
+       the longer runs
+     - 1.418 Tohm at ff_hot (``pseudo_r``, extracted leaf); f_low 0.279 Hz at ff_hot and
+       0.281 Hz worst of 20 samples (extracted core); 0.277 to 0.281 Hz over 100 samples at
+       ff_hot (``make long-runs``).
    * - R9
      - medium
      - A sweep from 10 mHz finds no lower corner at ss_cold.
      - ``ac`` sweeps from 1 uHz and prints R from f_low.
      - ``f_low`` at ss_cold
-     - 0.14 mHz at ss_cold. There R is about 5600 Tohm, which is of the order that the
+     - 0.12 mHz, the least of the four corners (cold). There R is of the order that the
        simulator's gmin of 1e-16 S on each junction sets, so the cold figure is gmin-bound.
    * - R10
      - high
@@ -86,9 +97,9 @@ samples that the rows name.
      - Centre at code 5.43; strong-inversion DAC units of sigma at most 1 %; mismatch rows at
        0.7, 1.0 and 1.3 x; the trim bench prints each code and flags one at 0 or 15.
      - ``trim_mm_0p7``, ``trim_mm_1p0``, ``trim_mm_1p3``
-     - Untrimmed f_H at code 5 is 150.37 Hz at tt (``ac``); 146.89 to 152.93 Hz over 10
-       samples. At tt the 1.3 x search ends at code 0 (149.07 Hz), so the range has no margin
-       at that end.
+     - f_H at code 5 and c = 1 is 148.58 Hz at tt (``trim``); 146.01 to 153.73 Hz over 10
+       samples at each bench current. At tt the 1.3 x search ends at code 0 (147.28 Hz), so
+       the fine range has no margin at that end.
    * - R11
      - low
      - A base of 16.07 units cannot be built.
@@ -100,29 +111,33 @@ samples that the rows name.
      - At 60 dB of A0 and a 39.5 dB ratio the gain is 38.42 dB at ss_hot.
      - A0 target 80 dB; ratio at least 39.8 dB.
      - ``gain`` at ss_hot; ``ota_gain``; ``blk_caps``
-     - 39.32 dB at ss_hot; capacitor ratio 39.888 dB at the high corner. A 0.5 dB shelf below the band,
-       likely from the pseudoresistor's own capacitance, is open (design notes, pseudoresistor 9).
+     - Gain 39.80 dB least; capacitor ratio 39.952 dB least, at ss_hot (``cap_ratio``,
+       extracted leaf). The 0.5 dB shelf below the band that the design had with Cf at 200 fF
+       (design notes, pseudoresistor 9) is not seen at tt on the extracted core (39.97 dB at
+       0.1 Hz, 39.88 dB at 20 Hz, in the ac run of ``make plots``); other corners were not
+       looked at for it.
    * - R13
      - high
      - ``inp`` on the inverting node would invert the output and could latch the loop.
      - ``inn`` is the feedback side.
      - ``function_phase`` (own row), ``tran``
-     - Output phase -4.1 to -2.3 degrees against v(inp) - v(inn).
+     - Output phase -4.15 to -2.34 degrees against v(inp) - v(inn).
    * - R14
      - high
      - Leakage in the feedback network flows through R and shifts the output.
      - Floating nodes carry no well and no substrate junction (enclosed-drain pseudoresistor
        half, PMOS settle switch in a well on the driven end); junction areas on every device.
      - ``leak_shift`` (own row) at every corner
-     - -19.4 to +0.5 mV. The planned fault (wells on vdd) pushes xp 160 mV above vcm, so
+     - -3.40 to +0.32 mV. The planned fault (wells on vdd) pushes xp 160 mV above vcm, so
        every ``ac`` run stops on its op check, which signoff does not count as a catch; the
-       planted fault is now minimum-length pseudoresistor devices, which moves ``f_low``.
+       planted fault is minimum-length pseudoresistor devices, drawn in the layout script,
+       and it is caught: ``f_low`` 14.2 Hz at ss_hot.
    * - R15
      - medium
      - Overshoot read against a late value sees the high-pass decay.
      - Overshoot against ``out`` 11 ms after the step.
      - ``stab_amp``
-     - 0 to 1.93 %.
+     - 0 to 0.52 %.
    * - R16
      - low
      - THD near 1 % at 4 mVpp.
@@ -138,23 +153,54 @@ samples that the rows name.
        and on the settle switch's well, through a new ``vss`` port. The floating nodes no longer
        carry a well at all.
      - ``ac``, ``blk_pseudo``
-     - Fixed for the schematic. The extracted netlist does not exist yet, and the rule that it
-       keeps these diodes is in the pending list.
+     - Magic extracts no well-to-substrate junction, so the diodes sit in the schematic cell
+       ``ember_wells`` on the core's ``wellp`` and ``welln`` ports, and every run of the
+       channel on the extracted core includes them.
    * - S2
      - high
      - The drawn leaves are never assembled, so routing between them is not checked.
-     - An ``ember_core`` cell that places and routes the leaves, with DRC, LVS and extraction.
-     - none yet
-     - Not built yet; listed in ``signoff/pending``.
+     - An ``ember_core`` cell that places the leaves and wires them by hand
+       (``layout/ember_core.tcl``), with DRC, LVS and extraction.
+     - ``signoff/ember_core.toml`` (DRC, LVS, ``core_gain``); every row of
+       ``signoff/ember.toml``; planted fault 3 (one Cin unit left out) on LVS
+     - DRC no violation; LVS 191 devices and 14 ports match; closed-loop gain 39.80 to
+       39.94 dB; the planted fault fails LVS. 443.5 x 434.4 um.
    * - S3
      - high
      - The trim range runs out at the process corners for 0.7 and 1.3 x.
-     - None in this step. The locked trim rows hold at tt only, and so do their mismatch
-       samples, so they are not at risk. The shortfall itself is real: a coarse CL trim would
-       change the architecture and needs its own review.
-     - ``trim_corner_0p7``, ``trim_corner_1p3`` (own rows, pending)
-     - 140.7 Hz at ss (code 15) and 164.6 Hz at ff_hot (code 0). ``fh_held`` with the 0.7 and
-       1.3 x codes was not added, because it tripled the trim bench's run time.
+     - A coarse trim of CL: 12 fixed 2 pF units and 3 switched ones (c0 one, c1 two), each
+       through an ``nfet_01v8`` on its bottom plate; the search steps c off a fine range end
+       (C1).
+     - ``trim_corner_0p7``, ``trim_corner_1p3`` (own rows)
+     - Met at every corner: 0.7 x 148.58 to 150.13 Hz, 1.3 x 147.28 to 151.51 Hz. ss 0.7 x
+       takes c = 0, code 15 (149.09 Hz); ff 1.3 x takes c = 3, code 1 (151.51 Hz). ``fh_held``
+       with the 0.7 and 1.3 x codes was not added, because it tripled the trim bench's run
+       time.
+   * - C1
+     - high
+     - The coarse step was worked from the plan's old CL of 25 pF and seemed too small; with
+       the built 26 pF it is x1.077, but the margin is a few percent once the off units and
+       mismatch count.
+     - The search steps against 150 Hz, keeps the setting closest to it, and stops with an
+       error only when the best is outside 142.5-157.5 Hz; the trim bench prints the coarse
+       setting for each bench current.
+     - ``trim_corner_0p7``, ``trim_corner_1p3`` at every corner; known-answer tests of the
+       coarse step (``tests/test_trim.py``); 10 mismatch samples of the trim at ss_hot and
+       ff_hot for 0.7, 1.0 and 1.3 x in the longer runs
+     - Both rows met at every corner (S3). In ``make long-runs`` (``doc/long_runs.rst``,
+       extracted core), 10 samples each: at ss_hot 0.7 x keeps c = 0, code 15 and gives 144.2
+       to 150.8 Hz, 1.0 x 147.7 to 152.5 Hz, 1.3 x 146.4 to 150.7 Hz; at ff_hot 0.7 x 148.4 to
+       151.8 Hz, 1.0 x 149.0 to 153.0 Hz, and 1.3 x takes c = 2 or 3 and gives 148.1 to
+       153.1 Hz. No sample ran out of settings.
+   * - C2
+     - medium
+     - Planted fault 2 (DAC bit 3 drawn as 4 units) escapes ``trim_0p7`` once the coarse step
+       can land it inside the window.
+     - An own row ``dac_span`` on ``blk_dac``: I(ib) at code 15 over code 0 is 31/16 within
+       1 %, at every corner.
+     - ``dac_span``; the ``[[fault]]`` ``tests/faults/dac_bit3_four_units.patch``
+     - 1.9375 to 1.9376 (limit 1.918 to 1.957) on the DAC's schematic; the fault gives 1.688
+       and is caught.
    * - S4
      - medium
      - ``le`` can be read as a strobe or as a clocked enable.
@@ -169,8 +215,10 @@ Crossings of the ranges
 Each block's own testbench was run once outside CI (``make crossings``, configuration
 ``bench/crossings.toml``) at the crossings that the ranges allow: slow and cold (ss, 1.62 V,
 0 C), fast and hot at low supply (ff, 1.62 V, 70 C), and the passives against the transistors
-(ss with resistors and capacitors low, ff with them high, both at 1.8 V and 27 C). The figures
-are from the schematic.
+(ss with resistors and capacitors low, ff with them high, both at 1.8 V and 27 C). The drawn
+pseudoresistor, settle switch, capacitor array and core were simulated as extracted from their
+layouts; the OTA's own testbench probes its devices by name, so it ran on the OTA's schematic
+(the extracted OTA runs inside ``blk_core``); the DAC and the reference are schematics.
 
 .. list-table::
    :header-rows: 1
@@ -180,16 +228,28 @@ are from the schematic.
      - result
      - action
    * - ``ember_dac``
-     - Monotonic, law error at most 0.003 % at every crossing.
+     - Monotonic, law error at most 0.0026 %, span 1.9375 to 1.9376 at every crossing.
      - none
    * - ``ember_cmref``
      - vcm within 1.1 mV of 0.45 vdd, overshoot at most 2.2 %.
      - none
    * - ``ember_pseudo``
-     - f_low at the floating node's own point at most 0.016 Hz (ff, 1.62 V, 70 C).
+     - R at the floating node's point 1.58 Tohm at ff, 1.62 V, 70 C (f_low of the block
+       0.32 Hz); the floating node 61.6 mV below vcm at ss_cold, where R is 2700 Tohm, inside
+       the testbench's 100 mV window.
+     - none. In the channel the loop holds the feedback node, and the output shift at the
+       channel's crossings is at most 10.4 mV.
+   * - ``ember_settle``
+     - Settling 121 to 545 us at every crossing. The earlier failure at ff with the passives
+       high (an op fallback on the schematic with Sparse 1.3) did not recur on the extracted
+       cell.
      - none
    * - ``ember_caps``
-     - Ratio 39.888 to 40.114 dB.
+     - Ratio 39.952 to 40.084 dB; CL at c = 1 from 23.2 to 29.3 pF.
+     - none
+   * - ``ember_core``
+     - Closed-loop gain 39.80 to 39.96 dB, untrimmed f_H 138.0 to 166.6 Hz at c = 1 with an
+       ideal 200 nA bias, output shift -4.9 to +0.9 mV.
      - none
    * - ``ember_ota``
      - Passes at three crossings. At ff, 1.62 V, 70 C the input pair leaves saturation with
@@ -197,10 +257,25 @@ are from the schematic.
      - Listed, not mended. 380 nA occurs only during the trim search at 27 C and 1.8 V, and
        with the enclosed-drain pseudoresistor the inputs sit within 30 mV of vcm, so the
        channel never meets this point. The testbench keeps it as a stress point.
-   * - ``ember_settle``
-     - Passes at three crossings. At ff with the passives high (1.8 V, 27 C) the testbench's op
-       falls back to the transient op with Sparse 1.3 and stops on its check; with KLU it
-       converges (shift -3.5 mV, settling 83 us), while KLU fails at tt instead.
-     - Listed: a solver failure on the femtoampere node, not a circuit failure (design notes,
-       testbenches 4). The trim procedure retries with the other solver; the block testbench
-       does not.
+
+Whole channel at the crossings
+------------------------------
+
+``make channel-crossings`` (``bench/chan_crossings.py``) ran the ``ac`` and ``power`` benches at
+every combination of process (tt, ss, ff, sf, fs), supply (1.62, 1.98 V), temperature (0, 70 C)
+and passives (both low or both high), 80 points, and the ``trim`` bench at every process with
+each passive setting at 27 C and 1.8 V, 10 points, on the extracted core, outside CI. The table,
+failures included, is ``doc/channel_crossings.rst``. All 90 runs gave their figures and met every
+limit: gain 39.762 dB (sf, 1.62 V, 70 C, high) to 39.974 dB (fs, 1.98 V, 70 C, low); f_low at most
+0.290 Hz (fs, 1.98 V, 70 C, low); output shift -10.4 to +8.9 mV; xp settled within 0.54 to
+0.90 ms; supply current 0.818 to 0.870 uA; after trim f_H 148.32 to 152.64 Hz at every process
+and passive setting for 0.7, 1.0 and 1.3 x, the held code 134.45 to 162.82 Hz over 0 to 70 C and
+1.62 to 1.98 V, and noise 3.11 to 3.25 uVrms.
+
+At four cold points (tt 1.98 V low, ss 1.98 V high, sf 1.62 V low, fs 1.62 V low, all at 0 C)
+the ``ac`` deck's first op, with Sparse 1.3, failed gmin and source stepping, and its transient op
+landed off the loop's linear point (at tt: out 24 mV, vcm 136 mV). The deck's check caught it,
+and KLU from a reset circuit found the point, so the deck gave its figures (design notes,
+testbenches 4 and 11). The trim procedure retries its op in the same way inside its ngspice process and
+logs no line for it, so how often it needed the second solver at these points was not counted.
+

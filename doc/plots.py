@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""Plots of the channel's main curves at tt on the schematic (make plots)."""
+"""Plots of the channel's main curves at tt, from the decks as signoff/ember.toml lists them (make plots)."""
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -38,8 +39,15 @@ def run_deck(bench):
     return [float(row[0]) for row in rows], [float(row[1]) for row in rows]
 
 
+def netlist():
+    """What the channel's configuration simulates for the core: its extracted layout or its schematic."""
+    channel = tomllib.loads((ROOT / "signoff/ember.toml").read_text())
+    return "extracted core" if any("layout" in cell for cell in channel.get("cell", [])) else "schematic"
+
+
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
+    core = netlist()
 
     frequency, gain = run_deck("ac")
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
@@ -48,7 +56,7 @@ def main():
     axis.set_ylabel("gain from inn (dB)")
     axis.set_ylim(0, 45)
     axis.grid(True, which="both", alpha=0.3)
-    axis.set_title("ember_chan, tt, code 5, schematic (ac bench)")
+    axis.set_title(f"ember_chan, tt, c = 1, code 5, {core} (ac bench)")
     figure.tight_layout()
     figure.savefig(OUT / "ac_tt.png")
 
@@ -58,7 +66,7 @@ def main():
     axis.set_xlabel("time (ms)")
     axis.set_ylabel("out (mV)")
     axis.grid(True, alpha=0.3)
-    axis.set_title("ember_chan, tt, 10 Hz 1 mVpp input, schematic (tran bench)")
+    axis.set_title(f"ember_chan, tt, 10 Hz 1 mVpp, {core} (tran bench)")
     figure.tight_layout()
     figure.savefig(OUT / "tran_tt.png")
 

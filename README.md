@@ -7,62 +7,136 @@ DAC that mirrors the tester's bench current, and a 0.45 vdd common-mode referenc
 1.62 to 1.98 V over 0 to 70 C. A production trim at 27 C sets the upper corner to 150 Hz.
 
 ```
- inp o-[10k]-||Cin 20p-- xp --+------------------(+)\
-                              +-[pseudo]--+          ember_ota >--+-- out --||CL 26p-- vss
-                              +-||Cf 200f-+ vcm   +--(-)/    ^ ib |
-                              +-[settle]--+       |          |    |
- inn o-[10k]-||Cin 20p-- xn --+-------------------+          |    |
+ inp o-[10k]-||Cin 40p-- xp --+------------------(+)\
+                              +-[pseudo]--+          ember_ota >--+-- out --||CL 24-30p-- vss
+                              +-||Cf 400f-+ vcm   +--(-)/    ^ ib |   (12 fixed 2 pF units,
+                              +-[settle]--+       |          |    |    3 switched by c1 c0)
+ inn o-[10k]-||Cin 40p-- xn --+-------------------+          |    |
                               +-[pseudo]----------------------------+
-                              +-||Cf 200f---------------------------+
+                              +-||Cf 400f---------------------------+
                               +-[settle]----------------------------+
  ibias (bench current) --> ember_dac --> ib          t3..t0 --> ember_dac
  ember_dac vbn --> ember_cmref --> vcm (0.45 vdd)    settle --> both settle switches
+ ember_core (drawn): ember_ota, ember_caps, both ember_pseudo, both ember_settle
+ ember_wells: the two pseudoresistor wells' junctions to the substrate, which Magic does not extract
 ```
 
 In the pass band `out = vcm + 100 (v(inp) - v(inn))`. The upper corner is set by the OTA's Gm
-against CL, and Gm follows the DAC current, so the trim code moves it. The lower corner is set by
-the feedback pseudoresistor against Cf. Both pseudoresistors can be shorted by the `settle`
-switches for power-up and overload recovery.
+against CL, and Gm follows the DAC current, so the trim code moves it. The fine trim is the 4-bit
+code `t3..t0`; the coarse trim `c1 c0` switches in 0 to 3 of CL's switched units (c0 one unit, c1
+two), so CL is 24 to 30 pF, and the nominal setting c = 1 gives 26 pF. The trim runs the fine
+search at c = 1 and steps c down from code 15 or up from code 0 when the range runs out there,
+keeping the setting closest to 150 Hz. The lower corner is set by the feedback pseudoresistor
+against Cf. Both pseudoresistors can be shorted by the `settle` switches for power-up and
+overload recovery.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/ember.toml` on the schematic (transistors,
-kit devices, estimated wire loads, no layout yet), at the corner named. The corners are tt (1.8 V, 27 C), ss_hot
-(1.62 V, 70 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C).
+Every figure below comes from one `signoff run signoff/ember.toml` (SIGNOFF OPEN, 24 of 30 rows
+met, the six open rows all on the pending list, both planted faults caught), at the corner named.
+In that run `ember_core` is simulated from its drawn layout as Magic extracts it (devices and
+wiring capacitance; wire resistance is not extracted), and `ember_dac`, `ember_cmref` and
+`ember_wells` from their schematics, with estimated wire loads only on the nets that join the core
+to the DAC and the reference. The column "netlist" says which. The corners are tt (1.8 V, 27 C),
+ss_hot (ss, 1.62 V, 70 C), ss_cold (ss, 1.62 V, 0 C) and ff_hot (ff, 1.98 V, 70 C), the ss
+corners with the passives high and ff_hot with them low.
 
-| row | limit | worst | where | least to greatest |
-|---|---|---|---|---|
-| Midband gain at 20 Hz (`ac`) | 38.5 to 40.5 dB | 39.69 dB | tt | 39.32 to 39.69 dB |
-| Lower -3 dB corner (`ac`) | at most 0.5 Hz | 0.0149 Hz | ff_hot | 0.00014 to 0.0149 Hz |
-| Lower corner, 20 mismatch samples (`ac`) | at most 0.5 Hz | 0.0163 Hz | ff_hot | 0.0138 to 0.0163 Hz |
-| Input-referred noise 0.5-150 Hz after trim (`trim`) | at most 6 uVrms | 3.55 uVrms | ff_hot | 3.09 to 3.55 uVrms |
-| Upper corner after trim, 0.7 / 1.0 / 1.3 x (`trim`) | 142.5 to 157.5 Hz | 150.35 / 150.35 / 149.07 Hz | tt | codes 14 / 5 / 0 |
-| Same, 10 mismatch samples each (`trim`) | 142.5 to 157.5 Hz | 146.89 Hz | tt | 146.89 to 152.93 Hz |
-| Upper corner, 27 C code held over 0-70 C, 1.62-1.98 V (`trim`) | 110 to 195 Hz | 162.48 Hz | ff_hot | 142.97 to 162.48 Hz |
-| Transient gain, 10 Hz 1 mVpp (`tran`) | 38.5 to 40.5 dB | 39.75 dB | tt | 39.27 to 39.75 dB |
-| Supply current, bench current included (`power`) | at most 1.4 uA | 0.841 uA | tt | |
-| OTA open-loop DC gain (`ota`) | at least 60 dB | 98.79 dB | ss_cold | 98.79 to 98.86 dB |
-| Overshoot, 100 uV input step (`stab`) | at most 10 % | 1.93 % | ff_hot | 0 to 1.93 % |
-| Overshoot of vcm, 50 mV supply step (`stab`) | at most 10 % | 6.55 % | ff_hot | 3.76 to 6.55 % |
-| Upper corner after trim at every corner, 0.7 x (own row, `trim`) | 142.5 to 157.5 Hz | 140.74 Hz | ss_hot, ss_cold | open |
-| Upper corner after trim at every corner, 1.3 x (own row, `trim`) | 142.5 to 157.5 Hz | 164.63 Hz | ff_hot | open |
-| Model, trim register and its flow | | | | not built yet |
+| row | limit | worst | where | least to greatest | netlist |
+|---|---|---|---|---|---|
+| Midband gain at 20 Hz (`ac`) | 38.5 to 40.5 dB | 39.93 dB | ff_hot | 39.80 to 39.93 dB | extracted core |
+| Lower -3 dB corner (`ac`) | at most 0.5 Hz | 0.279 Hz | ff_hot | 0.00012 to 0.279 Hz | extracted core |
+| Lower corner, 20 mismatch samples (`ac`) | at most 0.5 Hz | 0.281 Hz | ff_hot | 0.277 to 0.281 Hz | extracted core |
+| Input-referred noise 0.5-150 Hz after trim (`trim`) | at most 6 uVrms | 3.46 uVrms | ff_hot | 3.01 to 3.46 uVrms | extracted core |
+| Upper corner after trim, 0.7 / 1.0 / 1.3 x (`trim`) | 142.5 to 157.5 Hz | 148.58 / 148.58 / 147.28 Hz | tt | c = 1, codes 14 / 5 / 0 | extracted core |
+| Same, 10 mismatch samples each (`trim`) | 142.5 to 157.5 Hz | 146.01 Hz (1.3 x) | tt | 146.01 to 153.73 Hz | extracted core |
+| Upper corner, 27 C code held over 0-70 C, 1.62-1.98 V (`trim`) | 110 to 195 Hz | 134.14 Hz | tt, 70 C, 1.62 V | 134.14 to 162.55 Hz | extracted core |
+| Whole channel in transient, 10 Hz 1 mVpp (`tran`, tt alone) | 38.5 to 40.5 dB | 39.94 dB | tt | | extracted core |
+| Transient gain at every corner (`tran`) | 38.5 to 40.5 dB | 39.96 dB | ff_hot | 39.86 to 39.96 dB | extracted core |
+| Supply current, bench current included (`power`) | at most 1.4 uA | 0.841 uA | tt | | extracted core |
+| OTA open-loop DC gain (`ota`) | at least 60 dB | 98.58 dB | ff_hot | 98.58 to 98.86 dB | extracted core |
+| Overshoot, 100 uV input step (`stab`) | at most 10 % | 0.52 % | ff_hot | 0 to 0.52 % | extracted core |
+| Overshoot of vcm, 50 mV supply step (`stab`) | at most 10 % | 4.16 % | tt | 2.12 to 4.16 % | extracted core |
+| Output DC shift from leakage (own row, `ac`) | -50 to 50 mV | -3.40 mV | ss_cold | -3.40 to 0.32 mV | extracted core |
+| Output phase against the input (own row, `tran`) | -20 to 20 deg | -4.15 deg | ss_cold | -4.15 to -2.34 deg | extracted core |
+| Settling of xp after power-up (own row, `power`) | at most 1 ms | 0.89 ms | ss_cold | 0.54 to 0.89 ms | extracted core |
+| OTA tail margin (own row, `ota`) | at least 50 mV | 348 mV | ss_cold | 348 to 761 mV | extracted core |
+| Upper corner after trim at every corner, 0.7 x (own row, `trim`) | 142.5 to 157.5 Hz | 148.58 Hz | tt | 148.58 to 150.13 Hz | extracted core |
+| Upper corner after trim at every corner, 1.3 x (own row, `trim`) | 142.5 to 157.5 Hz | 147.28 Hz | tt | 147.28 to 151.51 Hz | extracted core |
+| DAC span, I(ib) at code 15 over code 0 (own row, `blk_dac`) | 1.918 to 1.957 | 1.9376 | tt | 1.9375 to 1.9376 | schematic (DAC alone) |
+| Model, trim register and its flow | | | | not built yet | |
+
+The trim sets, in the same run (full code as c, fine code, f_H at 27 C on that corner's process):
+
+| corner | 0.7 x | 1.0 x | 1.3 x |
+|---|---|---|---|
+| tt | c 1, 14: 148.58 Hz | c 1, 5: 148.58 Hz | c 1, 0: 147.28 Hz |
+| ss (passives high) | c 0, 15: 149.09 Hz | c 1, 8: 151.73 Hz | c 1, 2: 148.32 Hz |
+| ff (passives low) | c 1, 11: 150.13 Hz | c 1, 3: 150.80 Hz | c 3, 1: 151.51 Hz |
+
+At tt 1.3 x and at ss 0.7 x the best lies at a range end of the fine code (the trim bench warns),
+and at ss 0.7 x the coarse trim has no further step down. The planted faults of that run:
+pseudoresistor devices drawn at minimum length push `f_low` to 14.2 Hz at ss_hot, and DAC bit 3
+drawn as 4 units gives a span of 1.688, outside `dac_span`.
 
 The rows still open are listed, with their reasons, in `signoff/pending`, which CI prints.
+
+Two runs outside CI, both on the extracted core, add to these. `make long-runs` writes
+`doc/long_runs.rst`:
+
+| run | corner | result |
+|---|---|---|
+| Trim, 10 mismatch samples, 0.7 / 1.0 / 1.3 x | ss_hot | 144.2-150.8 / 147.7-152.5 / 146.4-150.7 Hz; 0.7 x keeps c 0, code 15 |
+| Trim, 10 mismatch samples, 0.7 / 1.0 / 1.3 x | ff_hot | 148.4-151.8 / 149.0-153.0 / 148.1-153.1 Hz; 1.3 x takes c 2 or 3 |
+| Lower corner, 100 mismatch samples | ff_hot | 0.277-0.281 Hz (at most 0.5) |
+| f_H with the 27 C code held, 0 to 70 C in 10 C steps, 1.8 V | tt / ss (passives high) / ff (low) | 157.2-135.7 / 160.7-138.4 / 159.4-138.3 Hz (110 to 195) |
+
+`make channel-crossings` writes `doc/channel_crossings.rst`: `ac` and `power` at all 80
+combinations of process (tt, ss, ff, sf, fs), supply (1.62, 1.98 V), temperature (0, 70 C) and
+passives (low, high), and `trim` at every process with each passive setting, 10 points. All 90
+runs met every limit: gain 39.76 to 39.97 dB, f_low at most 0.290 Hz, f_H after trim 148.3 to
+152.6 Hz, the held code 134.5 to 162.8 Hz, noise at most 3.25 uVrms. At four cold points the
+`ac` deck's first solver missed the operating point and the second one found it.
 
 ![Gain from inn at tt](doc/plots/ac_tt.png)
 ![Output for a 10 Hz, 1 mVpp input at tt](doc/plots/tran_tt.png)
 
-The plots are made by `make plots` (`doc/plots.py`) from the `ac` and `tran` decks at tt on the
-schematic. The shelf of about 0.5 dB below 1 Hz is discussed in the design notes.
+The plots are made by `make plots` (`doc/plots.py`) from the `ac` and `tran` decks at tt, with the
+drawn core extracted, at c = 1 and code 5. In that ac run the gain is 39.97 dB at 0.1 Hz, 39.96 dB
+at 1 Hz and 39.88 dB at 20 Hz, so the shelf of about 0.5 dB below 1 Hz that the design had with
+Cf at 200 fF (design notes, pseudoresistor 9) is not seen at tt; other corners were not looked at
+for it.
+
+## The drawn core
+
+![The drawn core, from its GDS](doc/plots/core_layout.png)
+
+`ember_core` is 443.5 x 434.4 um, 192,656 um² as signoff measures it. The OTA sits over the
+capacitor array, upside down so that its pins face the array, and the feedback networks and
+their gate drives sit in the channel between; every wire is placed by hand in
+`layout/ember_core.tcl`. The picture is made from the GDS by `make layout-png`
+(`doc/layout_png.py`, KLayout's Python module). Each drawn cell has its own configuration, and
+each gave SIGNOFF PASS in one `signoff run` of it:
+
+| cell | configuration | DRC | LVS | its row | area |
+|---|---|---|---|---|---|
+| `ember_ota` | `signoff/ember_ota.toml` | no violation | 117 devices, 6 ports match | DC gain 98.86 dB worst (at least 80) | 15,194 um² |
+| `ember_caps` | `signoff/ember_caps.toml` | no violation | 60 devices, 9 ports match | Cin/Cf 39.95 dB worst (at least 39.8) | 117,300 um² |
+| `ember_pseudo` | `signoff/ember_pseudo.toml` | no violation | 5 devices, 5 ports match | R 1.42 Tohm worst, ff_hot (at least 1.1) | 34.8 um² |
+| `ember_settle` | `signoff/ember_settle.toml` | no violation | 2 devices, 4 ports match | settling 541 us worst (at most 1000) | 8.2 um² |
+| `ember_core` | `signoff/ember_core.toml` | no violation | 191 devices, 14 ports match | closed-loop gain 39.80 to 39.94 dB | 192,656 um² |
+
+The rows of these configurations run on each cell's extracted layout. A planted fault that leaves
+one Cin unit out of the caps script fails LVS in both `ember_caps` and `ember_core`. DRC here is
+signoff's Magic run; density and antenna rules are not run.
 
 ## Commands
 
     make          # the main job: the channel's typical-corner characterisation, with the trim procedure
-    make test     # the test command: builds the netlists, runs signoff on every configuration, and the own tests
+    make test     # the test command: builds the netlists and the layout, runs signoff on every configuration, and the own tests
 
-Both install what they use (ngspice and pytest, when missing). The project needs `signoff`, the
-sign-off command installed on the machine (read `signoff help`). A run is signed off only when the
+Both install what they use (ngspice, Magic and pytest, when missing). The project needs `signoff`, the
+sign-off command installed on the machine (read `signoff help`), and the sky130A kit under
+`$PDK_ROOT`. A run is signed off only when the
 last line that `signoff run` prints is `SIGNOFF PASS`; `SIGNOFF OPEN` means that every failure is
 on the pending list.
 
@@ -70,13 +144,14 @@ on the pending list.
 
 | folder | contents |
 |---|---|
-| `circuit/` | one subcircuit a file; `ember_chan.spice` is the top with estimated wire loads. Files with a `_gen.py` script beside them are generated by it. |
-| `bench/` | plain ngspice testbenches: the channel decks (`ac`, `tran`, `power`, `ota`, `stab`), block decks (`blk_*`), the shared fixture and the measurement scripts in `bench/measure/` |
+| `circuit/` | one subcircuit a file; `ember_chan.spice` is the top, `ember_core.spice` the drawn core's schematic. Files with a `_gen.py` script beside them are generated by it. |
+| `layout/` | one Magic Tcl script a drawn cell; `make layout` runs them and writes GDS under `build/gds` only |
+| `bench/` | plain ngspice testbenches: the channel decks (`ac`, `tran`, `power`, `ota`, `stab`), block decks (`blk_*`), the shared fixture, the measurement scripts in `bench/measure/`, and the scripts of the runs outside CI (`chan_crossings.py`, `long_runs.py`) |
 | `trim/` | the production trim procedure (`ember_trim.py`) and the `trim` bench that drives it |
 | `gmid/` | gm/ID tables of the kit's devices at 27 C, made by `make gmid` |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | own tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | design notes, the design review table, and the plots with their script |
+| `doc/` | design notes, the design review table, the tables of the runs outside CI, and the plots and the core's picture with their scripts |
 
 ## Pins of `ember_chan`
 
@@ -86,6 +161,7 @@ on the pending list.
 | `inp`, `inn` | input | electrodes; `inn` is the feedback side |
 | `out` | output | vcm + 100 (v(inp) - v(inn)) |
 | `ibias` | input | bench current, 50 nA nominal (0.7 to 1.3 times), sunk to vss |
-| `t3`..`t0` | input | trim code; I(ib) = 4 Ibias (16 + code) / 21.43 |
+| `t3`..`t0` | input | fine trim code; I(ib) = 4 Ibias (16 + code) / 21.43 |
+| `c0`, `c1` | input | coarse trim; c0 switches in one 2 pF CL unit and c1 two, so CL = 24 pF + 2 pF (c0 + 2 c1) |
 | `settle` | input | high shorts both pseudoresistors |
 | `vcm` | output | 0.45 vdd reference |
