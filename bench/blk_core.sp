@@ -8,10 +8,13 @@ vsupply vdd 0 dc {vdd}
 vref vcm 0 dc {0.45*vdd}
 iib ib 0 dc 200n
 
-* settle open, coarse setting c = 1, next stage on out
-vsettle settle 0 dc 0
-vc0 c0 0 dc {vdd}
-vc1 c1 0 dc 0
+* settle open, coarse setting c = 1, each through the tester's 10 kohm; next stage on out
+vsettle settled 0 dc 0
+vc0 c0d 0 dc {vdd}
+vc1 c1d 0 dc 0
+rsettle settled settle 10k
+rc0 c0d c0 10k
+rc1 c1d c1 10k
 cload out 0 1p
 
 * electrodes, signal on inn

@@ -41,7 +41,11 @@ xrep rd ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=10 ad=0.348 as=0.348 pd=2
 * Operating point in the unity loop
 * At ss_cold the first solver's op fell back to the transient op and landed with vcm at 50 mV.
 * As in the channel decks, the op is tried with Sparse 1.3, then with KLU from a reset circuit,
-* and the first one with vcm within 20 mV of 0.45 vdd and out within 100 mV of vcm is kept.
+* and the first one that passes the shared linear-point check is kept. In the unity loop xn
+* follows out and xp sits on vcm, so the check holds out within 10 mV of vcm and vcm at
+* 0.45 vdd.
+set op_xn = xn
+set op_xp = xp
 let op_try = 0
 let op_ok = 0
 while op_try < 2 & op_ok = 0
@@ -50,18 +54,11 @@ while op_try < 2 & op_ok = 0
     option klu
   end
   op
-  let op_cm_err = abs(v(vcm) - 0.45*v(vdd))
-  let op_out_err = abs(v(out) - v(vcm))
-  let op_off = (op_cm_err gt 20m) | (op_out_err gt 100m)
-  if op_off = 0
-    let op_ok = 1
-  else
-    echo "note: op off its point: vcm $&op_cm_err from 0.45 vdd, out $&op_out_err from vcm"
-  end
+  source bench/measure/linear_check.ctl
   let op_try = op_try + 1
 end
 if op_ok = 0
-  echo "error: unity loop off its point with both solvers"
+  echo "error: unity loop off its linear point with both solvers"
   quit 1
 end
 let margin = (v(vdd) - v(xcore.xota_tail) - abs(@m.xrep.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1000

@@ -7,6 +7,15 @@
 * 0.28 um long, so only its two ends are on field. Junctions are split between the two
 * gates on each strip, as Magic extracts them.
 
+* Sizes
+* R1, R2: W = 1 um, L = 1 um. R is set at zero bias by the junctions on each strip, not by L
+* alone: with L = 1 um the pair gives 1.42 Tohm at ff_hot (signoff/ember_pseudo.toml), over
+* the 1.1 Tohm that f_low asks with Cf at 400 fF, while L = 0.5 um left f_low at 0.31 Hz
+* and L = 0.15 um at 14 Hz (design notes, layout 10). W = 1 um keeps the devices out of the
+* narrow 0.42 um bin, which leaks 51 fA at ff and 70 C (design notes, pseudoresistor 10).
+* Xs and the dummies: W = 1 um, the strip's own width, and L = 0.15 um, the least gate over
+* the floating strip; the switch's on-resistance is of no concern at the millisecond settle.
+
 * R1 and the switch in the well on the middle node: well | R1 | a | Xs | b | dummy | well
 * The switch shares a's strip, so it adds no field edge on a; a switch of its own put
 * another 0.56 um there.

@@ -207,6 +207,13 @@ Testbenches and the trim procedure
     lines end each range with ``(sigma s)``, which it did not expect. The reader now matches a
     number, an optional ``..`` and second number, and an optional sigma, and has tests on both
     forms and on a garbled sigma; the runs were made again.
+14. The linear-point check that every channel deck sources judged xn, xp and ``out`` against
+    vcm only, so an op in which the reference itself had collapsed and the loop followed it
+    would have passed. The ``ota`` deck had grown its own check of vcm against 0.45 vdd for
+    this (testbenches 12). The vcm term (within 20 mV of 0.45 v(vdd)) now sits in the shared
+    check, with tests of a collapsed and of a high reference and of the supply it is judged
+    against, and the ``ota`` deck sources the shared check; its figures at tt and ss_cold did
+    not move (98.861 and 98.787 dB).
 
 Layout
 ------

@@ -53,9 +53,10 @@ mismatch samples that the rows name. Figures of a drawn cell's own configuration
      - high
      - A failed op silently becomes a 10 us transient and the figures come out wrong.
      - Nodesets at vcm for xn, xp, out, vcm and the pseudoresistor wells; every channel deck
-       sources ``bench/measure/linear_check.ctl`` after its op, tries Sparse 1.3 and then KLU
+       sources ``bench/measure/linear_check.ctl`` after its op (vcm at 0.45 vdd, xn with xp,
+       and xp and out near vcm), tries Sparse 1.3 and then KLU
        from a reset, and stops with an error when neither lands at the linear point; the
-       ``ota`` deck does the same for its unity loop, with 1000 Newton iterations; the trim
+       ``ota`` deck sources the same check for its unity loop, with 1000 Newton iterations; the trim
        procedure checks every op and retries from a reset with the other solver.
      - every channel deck at every corner; ``trim``; the channel at the crossings
      - Every deck passes its check at all four corners. During design the check caught a
@@ -91,6 +92,9 @@ mismatch samples that the rows name. Figures of a drawn cell's own configuration
      - ``f_low`` at ss_cold
      - 0.12 mHz, the least of the four corners (cold). There R is of the order that the
        simulator's gmin of 1e-16 S on each junction sets, so the cold figure is gmin-bound.
+       At 0 C and 1.98 V the input nodes rest up to 84.5 mV below vcm (sf, passives low, in
+       the channel crossings), 15 mV inside the decks' 100 mV window; that point is also
+       gmin-bound.
    * - R10
      - high
      - The untrimmed f_H must sit at 150 Hz within 3 % for the range to reach both ends.

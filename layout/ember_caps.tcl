@@ -4,16 +4,7 @@ cellname rename (UNNAMED) ember_caps
 drc off
 snap internal
 
-proc rect {layer x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
-
-proc port_label {name layer index x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    label $name c $layer
-    port make $index
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # Grid
 # The kit's generator clamps MIM plates to 30 um, so the 31.1 x 31.85 um units are painted

@@ -8,10 +8,7 @@ load ember_ota
 
 proc um {value} { return [format %.3fum $value] }
 
-proc rect {layer x0 y0 x1 y1} {
-    box [um $x0] [um $y0] [um $x1] [um $y1]
-    paint $layer
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 proc wire {layer x0 y0 x1 y1 {width 0.4}} {
     set half [expr {$width / 2.0}]

@@ -6,16 +6,7 @@ cellname rename (UNNAMED) ember_pseudo
 load ember_pseudo
 box values 0 0 0 0
 
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc port_label {name layer x1 y1 x2 y2 index} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make $index
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # Contact column on a diffusion strip from x to x + width, 0.055 um from the gate on its
 # left or right side
@@ -199,11 +190,11 @@ set vss_x1 [expr {$xv + 0.51}]
 rect m2 $vss_x0 0 $vss_x1 0.7
 
 # Ports on met2 at the boundary
-port_label a m2 [expr {$width_cell - 0.2}] [expr {$ay1 + 0.155}] $width_cell [expr {$ay1 + 0.515}] 1
-port_label b m2 0 $b_y0 0.2 $b_y1 2
-port_label well m2 $well_x0 [expr {$top - 0.2}] $well_x1 $top 3
-port_label sw m2 $sw_x0 0 $sw_x1 0.2 4
-port_label vss m2 $vss_x0 0 $vss_x1 0.2 5
+port_label a m2 1 [expr {$width_cell - 0.2}] [expr {$ay1 + 0.155}] $width_cell [expr {$ay1 + 0.515}]
+port_label b m2 2 0 $b_y0 0.2 $b_y1
+port_label well m2 3 $well_x0 [expr {$top - 0.2}] $well_x1 $top
+port_label sw m2 4 $sw_x0 0 $sw_x1 0.2
+port_label vss m2 5 $vss_x0 0 $vss_x1 0.2
 
 select top cell
 puts "ember_pseudo bbox (um): [lmap v [box values] {expr {$v * 0.005}}]"

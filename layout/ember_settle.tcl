@@ -6,16 +6,7 @@ cellname rename (UNNAMED) ember_settle
 load ember_settle
 box values 0 0 0 0
 
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc port_label {name layer x1 y1 x2 y2 index} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make $index
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 set width 2.3
 set height 3.55
@@ -82,10 +73,10 @@ rect via1 [expr {$xd + 0.41}] 1.555 [expr {$xd + 0.67}] 1.815
 rect m2 [expr {$xd + 0.36}] 1.505 $width 1.865
 
 # Ports: signals on met2 at the edges, supplies on the met1 rails
-port_label settle m2 0 1.505 0.2 1.865 1
-port_label sw m2 [expr {$width - 0.2}] 1.505 $width 1.865 2
-port_label vdd m1 0 3.01 $width $height 3
-port_label vss m1 0 0 $width 0.48 4
+port_label settle m2 1 0 1.505 0.2 1.865
+port_label sw m2 2 [expr {$width - 0.2}] 1.505 $width 1.865
+port_label vdd m1 3 0 3.01 $width $height
+port_label vss m1 4 0 0 $width 0.48
 
 select top cell
 puts "ember_settle bbox (um): [lmap v [box values] {expr {$v * 0.005}}]"

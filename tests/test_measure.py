@@ -78,13 +78,13 @@ def test_missing_lower_corner_prints_none():
     assert "failed" in output
 
 
-# Linear point: the window of |xn - xp| 10 mV and out, xp 100 mV about vcm
+# Linear point: vcm 20 mV about 0.45 vdd, |xn - xp| 10 mV, and out, xp 100 mV about vcm
 
-def check(tmp_path, xn, xp, out, vcm=0.81):
+def check(tmp_path, xn, xp, out, vcm=0.81, vdd=1.8):
     deck = tmp_path / "linear.sp"
     text = (CASES / "linear_check_template.sp").read_text()
     deck.write_text(text.replace("{xn}", str(xn)).replace("{xp}", str(xp)).replace("{out}", str(out))
-                    .replace("{vcm}", str(vcm)))
+                    .replace("{vcm}", str(vcm)).replace("{vdd}", str(vdd)))
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=ROOT, capture_output=True, text=True,
                             timeout=60)
     output = result.stdout + result.stderr
@@ -112,11 +112,26 @@ def test_inputs_off_vcm_together_fail(tmp_path, inputs):
     assert check(tmp_path, inputs, inputs, 0.81)[0] == [0.0]
 
 
+def test_reference_a_little_off_is_kept(tmp_path):
+    assert check(tmp_path, 0.82, 0.82, 0.82, vcm=0.82)[0] == [1.0]
+
+
+@pytest.mark.parametrize("level", [0.05, 0.85])
+def test_loop_following_a_collapsed_or_high_reference_fails(tmp_path, level):
+    assert check(tmp_path, level, level, level, vcm=level)[0] == [0.0]
+
+
+def test_reference_judged_against_its_own_supply(tmp_path):
+    # 0.729 V is 0.45 of 1.62 V: kept at 1.62 V, 81 mV low at 1.8 V
+    assert check(tmp_path, 0.729, 0.729, 0.729, vcm=0.729, vdd=1.62)[0] == [1.0]
+    assert check(tmp_path, 0.729, 0.729, 0.729, vcm=0.729, vdd=1.8)[0] == [0.0]
+
+
 def test_missing_node_name_is_an_error(tmp_path):
     deck = tmp_path / "linear.sp"
     text = (CASES / "linear_check_template.sp").read_text().replace("set op_xn = x_n\n", "")
     deck.write_text(text.replace("{xn}", "0.81").replace("{xp}", "0.81").replace("{out}", "0.81")
-                    .replace("{vcm}", "0.81"))
+                    .replace("{vcm}", "0.81").replace("{vdd}", "1.8"))
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=ROOT, capture_output=True, text=True,
                             timeout=60)
     output = (result.stdout + result.stderr).lower()

@@ -279,3 +279,39 @@ def test_missing_header_fails(tmp_path, monkeypatch):
     with redirect_stdout(printed):
         assert bench.main() != 0
     assert "code_i" not in printed.getvalue()
+
+
+# Linear-point check of the trim procedure's own op
+
+class HeldNodes:
+    """A session whose nodes sit at given levels."""
+
+    def __init__(self, levels):
+        self.levels = levels
+
+    def command(self, line):
+        return []
+
+    def value(self, name):
+        return self.levels[name]
+
+
+def held_channel(xn, xp, out, vcm, vdd=1.8):
+    nodes = {"v(xchan.xn)": xn, "v(xchan.xp)": xp, "v(out)": out, "v(vcm)": vcm}
+    return Channel(HeldNodes(nodes), vdd=vdd)
+
+
+def test_point_at_the_reference_is_kept():
+    assert held_channel(0.805, 0.80, 0.85, 0.81).linear_point()["vcm"] == 0.81
+
+
+@pytest.mark.parametrize("level", [0.05, 0.85])
+def test_loop_on_a_collapsed_or_high_reference_fails(level):
+    with pytest.raises(TrimError):
+        held_channel(level, level, level, level).linear_point()
+
+
+@pytest.mark.parametrize("xn, xp", [(0.83, 0.81), (0.81, 0.83)])
+def test_inputs_apart_in_either_order_fail(xn, xp):
+    with pytest.raises(TrimError):
+        held_channel(xn, xp, 0.81, 0.81).linear_point()

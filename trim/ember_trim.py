@@ -256,7 +256,9 @@ class Channel:
         xp = self.session.value("v(xchan.xp)")
         out = self.session.value("v(out)")
         vcm = self.session.value("v(vcm)")
-        if abs(xn - xp) > 10e-3 or abs(out - vcm) > 0.1 or abs(xp - vcm) > 0.1:
+        # the same window as bench/measure/linear_check.ctl, with vcm at 0.45 of the supply set
+        if (abs(vcm - 0.45 * self.vdd) > 20e-3 or abs(xn - xp) > 10e-3 or abs(out - vcm) > 0.1
+                or abs(xp - vcm) > 0.1):
             raise TrimError(f"loop off its linear point: xn {xn:.4f} xp {xp:.4f} out {out:.4f} vcm {vcm:.4f} V")
         return {"xn": xn, "xp": xp, "out": out, "vcm": vcm}
 

@@ -1,4 +1,5 @@
-* linear point check on nodes held by sources: xn {xn}, xp {xp}, out {out}, vcm {vcm}
+* linear point check on nodes held by sources: xn {xn}, xp {xp}, out {out}, vcm {vcm}, vdd {vdd}
+vvdd vdd 0 dc {vdd}
 vxn x_n 0 dc {xn}
 vxp x_p 0 dc {xp}
 vout out 0 dc {out}
