@@ -7,7 +7,7 @@ vsupply vdd 0 pwl(0 {vdd} 13m {vdd} 13.001m {vdd+0.05})
 vsettle settled 0 dc 0
 vep ep 0 dc {0.45*vdd}
 ven en 0 pwl(0 {0.45*vdd} 1m {0.45*vdd} 1.001m {0.45*vdd+100u})
-.save v(out) v(vcm) v(xchan.xn) v(xchan.xp)
+.save v(out) v(vcm) v(xchan.xn) v(xchan.xp) v(vdd)
 
 .control
 * Operating point at the loop's linear point

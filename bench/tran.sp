@@ -8,7 +8,7 @@ vsupply vdd 0 dc {vdd}
 vsettle settled 0 dc 0
 vep ep 0 dc {0.45*vdd} sin({0.45*vdd} {amp} {fsig} 0 0 0)
 ven en 0 dc {0.45*vdd} sin({0.45*vdd} {amp} {fsig} 0 0 180)
-.save v(out) v(vcm) v(xchan.xn) v(xchan.xp)
+.save v(out) v(vcm) v(xchan.xn) v(xchan.xp) v(vdd)
 
 .control
 * Operating point at the loop's linear point

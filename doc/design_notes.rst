@@ -214,6 +214,10 @@ Testbenches and the trim procedure
     check, with tests of a collapsed and of a high reference and of the supply it is judged
     against, and the ``ota`` deck sources the shared check; its figures at tt and ss_cold did
     not move (98.861 and 98.787 dB).
+    The first CI run after it failed: the ``tran`` and ``stab`` decks ``.save`` only the nodes
+    they measure, so v(vdd) was not there, the check could not read it and failed closed at
+    every corner. Both decks now save v(vdd); their figures at tt did not move (39.938 dB,
+    4.1575 %).
 
 Layout
 ------
