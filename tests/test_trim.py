@@ -12,7 +12,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "trim"))
 import bench  # noqa: E402
 from ember_trim import (Channel, TrimError, corner_frequency, parse_table,  # noqa: E402
-                        parse_value, search_coarse, search_code, trim)
+                        parse_value, search_coarse, search_code, serial_chain, serial_word, trim)
 
 CASES = Path(__file__).resolve().parent / "cases"
 WINDOW = (142.5, 157.5)
@@ -315,3 +315,45 @@ def test_loop_on_a_collapsed_or_high_reference_fails(level):
 def test_inputs_apart_in_either_order_fail(xn, xp):
     with pytest.raises(TrimError):
         held_channel(xn, xp, 0.81, 0.81).linear_point()
+
+
+# Serial word
+
+def test_default_code_is_sent_msb_first():
+    assert serial_word(1, 5) == [0, 1, 0, 1, 0, 1]
+
+
+def test_word_starts_with_c1_and_ends_with_t0():
+    assert serial_word(2, 1) == [1, 0, 0, 0, 0, 1]
+    assert serial_word(0, 8) == [0, 0, 1, 0, 0, 0]
+
+
+def test_range_ends():
+    assert serial_word(3, 15) == [1] * 6
+    assert serial_word(0, 0) == [0] * 6
+
+
+def test_chain_sends_the_last_channel_first():
+    assert serial_chain([(2, 1), (0, 8), (1, 5)]) == [0, 1, 0, 1, 0, 1,
+                                                    0, 0, 1, 0, 0, 0,
+                                                    1, 0, 0, 0, 0, 1]
+
+
+def test_chain_of_one_is_the_word():
+    assert serial_chain([(3, 6)]) == serial_word(3, 6) == [1, 1, 0, 1, 1, 0]
+
+
+@pytest.mark.parametrize("coarse, code", [(4, 5), (1, 16), (-1, 5), (1, -1), (1.0, 5), (True, 5)])
+def test_full_code_out_of_range_fails(coarse, code):
+    with pytest.raises(TrimError):
+        serial_word(coarse, code)
+
+
+def test_bad_code_inside_a_chain_fails():
+    with pytest.raises(TrimError):
+        serial_chain([(1, 5), (1, 16)])
+
+
+def test_empty_chain_fails():
+    with pytest.raises(TrimError):
+        serial_chain([])

@@ -128,6 +128,35 @@ def search_coarse(trim_at):
     return best, code, fh, results
 
 
+# Serial word
+
+WORD_BITS = 6
+
+
+def serial_word(coarse, code):
+    """One channel's full code as the bits clocked into sdi, MSB (c1) first."""
+    for name, value, values in (("coarse setting", coarse, COARSE), ("code", code, CODES)):
+        if isinstance(value, bool) or not isinstance(value, int) or value not in values:
+            raise TrimError(f"{name} {value!r} is outside {values.start}..{values.stop - 1}")
+    word = coarse << 4 | code
+    return [word >> position & 1 for position in reversed(range(WORD_BITS))]
+
+
+def serial_chain(full_codes):
+    """Bits for a daisy chain, given (coarse, code) for each channel from the tester's side on.
+
+    The word sent first ends up in the channel farthest from the tester, so the last
+    channel's word goes first. One edge with le high follows the 6 N bits.
+    """
+    full_codes = list(full_codes)
+    if not full_codes:
+        raise TrimError("no channel to write")
+    bits = []
+    for coarse, code in reversed(full_codes):
+        bits.extend(serial_word(coarse, code))
+    return bits
+
+
 # Tester session
 
 class Ngspice:
