@@ -12,6 +12,9 @@ all: characterise
 setup:
 	@command -v ngspice >/dev/null || { apt-get update && apt-get install -y ngspice; }
 	@command -v magic >/dev/null || { apt-get update && apt-get install -y magic; }
+	@command -v iverilog >/dev/null || { apt-get update && apt-get install -y iverilog; }
+	@command -v verilator >/dev/null || { apt-get update && apt-get install -y verilator; }
+	@command -v openvaf >/dev/null || { echo "error: openvaf is not installed"; exit 1; }
 	@command -v $(SIGNOFF) >/dev/null || { echo "error: the signoff command is not installed"; exit 1; }
 	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest
 
@@ -57,7 +60,7 @@ characterise: setup netlists layout
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup netlists layout
+signoff: setup netlists layout model
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
@@ -67,6 +70,11 @@ test: signoff unit
 
 clean:
 	rm -rf build
+
+# the trim register's three benches (Verilator, Icarus, the write into the model), in build/logic
+.PHONY: logic
+logic:
+	$(PYTHON) bench/logic/bench.py --dir build/logic
 
 # crossings of the ranges on each block's own testbench, outside CI; results go to build/crossings.txt
 CROSSINGS := ss_cold ff_hot_low ss_passives_low ff_passives_high
@@ -97,3 +105,43 @@ layout-png: layout
 plots: setup netlists layout
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) doc/plots.py
+
+# trim register through the stock OpenROAD flow on sky130hd, into build/flow
+.PHONY: flow flow-png
+flow:
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "error: FLOW_HOME does not point at OpenROAD-flow-scripts"; exit 1; }
+	flow/run.sh build/flow
+
+# picture of the routed trim register for the datasheet, from the flow's GDS
+flow-png: flow
+	$(PYTHON_EXE) doc/trimreg_png.py
+
+# Verilog-A model of the channel, compiled for ngspice's OSDI loader
+.PHONY: model model-defaults model-records
+model: build/model/ember_chan.osdi
+
+build/model/ember_chan.osdi: model/ember_chan.va model/ember_chan_defaults.vams
+	@command -v openvaf >/dev/null || { echo "error: openvaf is not installed"; exit 1; }
+	@mkdir -p build/model
+	openvaf model/ember_chan.va -o $@
+
+# the model's default parameters, from the model bench's block runs at tt
+model-defaults: setup model netlists layout
+	rm -rf build/model/tt
+	$(SIGNOFF) sim signoff/ember.toml model --corner tt --samples 0 --out build/model/tt
+	$(PYTHON) model/bench.py --write-defaults model/ember_chan_defaults.vams \
+	  --params build/model/tt/spec/model/tt/model_params.json
+
+# the model's longer records (THD and DC shift against amplitude) at tt and ff_hot, into doc/model_records.rst
+model-records: setup model netlists layout
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) model/records.py
+
+# the datasheet's runs at the four corners, outside CI: doc/datasheet_results.rst, the model's
+# long records (doc/model_records.rst), and the curves in doc/plots
+.PHONY: datasheet
+datasheet: setup netlists layout model
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) bench/datasheet.py
+	$(PYTHON) model/records.py
+	$(PYTHON) doc/datasheet_plots.py
