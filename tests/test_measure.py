@@ -137,3 +137,24 @@ def test_missing_node_name_is_an_error(tmp_path):
     output = (result.stdout + result.stderr).lower()
     assert "op_ok = 1" not in output
     assert "error" in output
+
+
+# THD: harmonics 2 to 5 against the fundamental, and the mean
+
+def test_thd_of_second_and_third_harmonics():
+    figures, _ = run("thd_1pct_hd2_half_hd3.sp")
+    assert figures["thd_pct"] == pytest.approx(1.118, abs=0.01)
+    assert figures["thd_fundamental_mv"] == pytest.approx(100.0, rel=0.001)
+    assert figures["out_mean_v"] == pytest.approx(0.8, abs=1e-4)
+
+
+def test_thd_of_the_fifth_harmonic_alone():
+    figures, _ = run("thd_2pct_hd5.sp")
+    assert figures["thd_pct"] == pytest.approx(2.0, abs=0.01)
+    assert figures["out_mean_v"] == pytest.approx(0.7, abs=1e-4)
+
+
+def test_thd_without_out_prints_no_figure():
+    figures, output = run("thd_missing_out.sp")
+    assert "thd_pct" not in figures
+    assert "Error" in output
