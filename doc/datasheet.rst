@@ -1,0 +1,487 @@
+EMBER-SCALP: datasheet
+======================
+
+One trimmed EEG recording channel on SKY130 (sky130A) for a wearable or implantable sleep and
+seizure monitor: a capacitive-feedback amplifier with a gain of 100 (40 dB), a pass band from
+below 0.5 Hz to a trimmed 150 Hz, and a serial trim register.
+
+Every figure here names the run that made it and what was simulated:
+
+- **extracted core**: ``ember_core`` as Magic extracts its drawn layout (devices and wiring
+  capacitance; wire resistance is not extracted), with ``ember_dac``, ``ember_cmref`` and
+  ``ember_wells`` as schematics;
+- **model**: the Verilog-A model ``model/ember_chan.va``, with parameters from the model bench's
+  block runs of the extracted core at the same corner;
+- **RTL** and **routed**: the trim register in simulation, and after the stock OpenROAD flow on
+  sky130hd.
+
+The corners are tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 70 C), ss_cold (ss, 1.62 V, 0 C) and ff_hot
+(ff, 1.98 V, 70 C); the ss corners have the resistors and capacitors high, ff_hot low. Minimum and
+maximum are over these four corners; typical is tt. "Trimmed" means the full code that the trim
+procedure found for that corner's process at 27 C and 1.8 V with the 50 nA bench current;
+"untrimmed" means the reset code (c = 1, code 5).
+
+The runs behind the figures:
+
+- ``signoff run signoff/ember.toml``: the specification's rows (gain, f_low, noise, trim, supply
+  current, stability, the model, the register and its flow), on the extracted core;
+- ``make datasheet``: ``bench/datasheet.py`` runs the ``trim`` and ``model`` benches and the plain
+  decks ``bench/ds_rejection.sp``, ``ds_noise.sp``, ``ds_thd.sp``, ``ds_recovery.sp``, ``power.sp``
+  and ``ac.sp`` through ``signoff sim`` at each corner on the extracted core, and writes every
+  figure, and any run that failed, to ``doc/datasheet_results.rst`` (40 runs, none failed);
+  ``model/records.py`` writes the model's long records to ``doc/model_records.rst``;
+  ``doc/datasheet_plots.py`` draws the curves.
+
+Function
+--------
+
+In the pass band ``out = vcm + 100 (v(inp) - v(inn))``. Both inputs are AC-coupled through
+Cin = 40 pF, so an electrode's DC offset is blocked and the output rests at ``vcm``. The lower
+corner is set by a MOS-bipolar pseudoresistor against Cf = 400 fF on each side, the upper corner
+by the OTA's Gm against the load capacitance CL. Gm follows the bias current, which a 4-bit DAC
+makes from the tester's bench current, so the fine code moves the upper corner; the coarse
+setting switches 0 to 3 units of CL. Two ``settle`` switches short the pseudoresistors for
+power-up and for recovery from an overload.
+
+::
+
+     inp o-[electrode]-||Cin 40p-- xp --+----------------(+)\
+                                        +-[pseudo]--+        ember_ota >--+-- out --||CL 24-30p
+                                        +-||Cf 400f-+ vcm  +-(-)/   ^ ib  |
+                                        +-[settle]--+      |        |     |
+     inn o-[electrode]-||Cin 40p-- xn --+------------------+        |     |
+                                        +-[pseudo]------------------------+
+                                        +-||Cf 400f-------------------------+
+                                        +-[settle]--------------------------+
+     ibias (bench current) --> ember_dac --> ib        t3..t0 (fine code) --> ember_dac
+     ember_dac --> ember_cmref --> vcm (0.45 vdd)      c1 c0 (coarse) --> CL units
+     clk rst_n sdi le --> ember_trimreg --> c1 c0 t3..t0, sdo to the next channel
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - ``vdd``, ``vss``
+     - supply
+     - 1.62 to 1.98 V, 0 to 70 C
+   * - ``inp``, ``inn``
+     - input
+     - electrodes; ``inn`` is the feedback side
+   * - ``out``
+     - output
+     - vcm + 100 (v(inp) - v(inn)); drives 1 pF
+   * - ``vcm``
+     - output
+     - 0.45 vdd reference
+   * - ``ibias``
+     - input
+     - bench current, 50 nA nominal, 0.7 to 1.3 times it, sunk to vss
+   * - ``t3`` .. ``t0``
+     - input
+     - fine trim code; I(ib) = 4 Ibias (16 + code) / 21.43
+   * - ``c1``, ``c0``
+     - input
+     - coarse trim; c0 switches in one 2 pF unit of CL, c1 two
+   * - ``settle``
+     - input
+     - high shorts both pseudoresistors
+   * - ``clk``, ``rst_n``, ``sdi``, ``le``, ``sdo``
+     - register
+     - serial write of the trim code (below); ``rst_n`` low puts c = 1, code 5 on the pins
+
+The channel's pins ``t3..t0``, ``c1``, ``c0`` are the register's ``trim[3:0]``, ``trim[5:4]``.
+
+Serial write
+------------
+
+The register (``rtl/ember_trimreg.sv``) holds a 6-bit shift register and a 6-bit holding
+register. On each rising edge of ``clk`` with ``le`` low the shift register takes ``sdi`` at its
+LSB, so a word goes in MSB first: c1, c0, t3, t2, t1, t0. A rising edge with ``le`` high copies the
+shift register to the holding register, which drives the trim pins, and the shift register holds.
+An asynchronous ``rst_n`` low puts both at c = 1, code 5. ``sdo`` is the shift register's MSB,
+retimed on the falling edge of ``clk``; it feeds the next channel's ``sdi``. Writing N chained
+channels is 6 N edges with ``le`` low, the last channel's word first, then one edge with ``le``
+high. ``serial_word`` and ``serial_chain`` in ``trim/ember_trim.py`` give these bit sequences.
+
+Timing, from the ``flow`` bench of ``signoff run signoff/ember.toml`` (routed on sky130hd, each
+corner re-timed from parasitics extracted at its own RC, with a 5 % derate on cell and net
+delays; slow is ss, 100 C, 1.60 V and fast ff, -40 C, 1.95 V). The SDC takes a 50 ns clock
+(20 MHz), inputs and ``trim`` outputs at a quarter period, the earliest ``sdi`` at the clock edge
+itself, and ``sdo`` against the rising edge at which the next channel takes it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - slow
+     - fast
+   * - worst setup slack (``sdo`` to the next channel, 12.5 ns budget)
+     - 10.728 ns
+     - 11.887 ns
+   * - worst hold slack (``sdi`` at the edge, to the first shift flop)
+     - 1.001 ns
+     - 0.310 ns
+   * - ``sdi`` hold slack with ``sdi`` at the edge
+     - 1.117 ns
+     - 0.374 ns
+   * - ``sdo``: earliest change after the rising edge
+     - 26.52 ns
+     - 25.51 ns
+   * - ``sdo``: latest change after the rising edge (50 ns less 12.5 ns less the setup slack)
+     - 26.77 ns
+     - 25.61 ns
+   * - ``sdi``: latest arrival after the rising edge that still meets setup
+     - 48.27 ns
+     - 49.47 ns
+   * - routed DRC and antenna violations
+     - 0
+     -
+   * - cells, die, core area
+     - 57 cells, 50 x 50 um die, 1,506 um² core
+     -
+
+Clock skew in a chain: with both registers at the same corner and no wiring delay between them,
+the downstream register's clock may be late by up to the upstream ``sdo``'s earliest change plus
+the downstream ``sdi`` hold slack, 25.51 + 0.374 = 25.9 ns at the fast corner (27.6 ns at the
+slow one), and early by up to the latest allowed ``sdi`` arrival less the upstream ``sdo``'s
+latest change, 48.27 - 26.77 = 21.5 ns at the slow corner (23.9 ns at the fast one). Wiring
+between channels adds to the late margin and takes from the early one. These figures are read
+from the flow's timing reports; no two-register netlist was timed with skew.
+
+.. image:: plots/trimreg_routed.png
+   :width: 240
+
+The routed register, drawn from the flow's GDS by ``make flow-png`` (``doc/trimreg_png.py``).
+
+Trim procedure
+--------------
+
+The tester drives the bench current (50 nA) and, at 27 C and 1.8 V, measures the gain drop from
+20 Hz to 150 Hz with two tones. At c = 1 it searches the fine code for a 3 dB drop (a binary
+search, then the neighbour closest to 3 dB), and measures f_H there. When the search ends at
+code 15 below 150 Hz it steps c down, or at code 0 above 150 Hz it steps c up, and keeps the
+setting closest to 150 Hz; the result must lie within 142.5 to 157.5 Hz. The code found is then
+written through the serial register. The procedure is ``trim()`` in ``trim/ember_trim.py``; the
+``trim`` bench runs it on the extracted core.
+
+Electrical characteristics
+--------------------------
+
+Electrode 10 kohm on each input, ``out`` loaded by 1 pF, bench current 50 nA. "ds" rows come from
+``make datasheet`` (``doc/datasheet_results.rst``, the bench named), "row" figures from
+``signoff run signoff/ember.toml``. All are from the extracted core unless marked model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 10 10 10 8 20
+
+   * - parameter
+     - trim
+     - min
+     - typ (tt)
+     - max
+     - unit
+     - source
+   * - Midband gain at 20 Hz
+     - untrimmed
+     - 39.80
+     - 39.88
+     - 39.93
+     - dB
+     - row ``gain`` (limit 38.5 to 40.5)
+   * - Gain at 50 Hz, from the ``inn`` electrode
+     - trimmed
+     - 39.35
+     - 39.48
+     - 39.48
+     - dB
+     - ds ``ds_rejection``
+   * - Lower -3 dB corner
+     - untrimmed
+     - 0.00012
+     - 0.0024
+     - 0.279
+     - Hz
+     - row ``f_low`` (at most 0.5); 0.281 Hz worst of 20 mismatch samples at ff_hot
+   * - Upper -3 dB corner, untrimmed, 0.7 to 1.3 x bench current
+     - untrimmed
+     - 88.9
+     - 148.6
+     - 193.9
+     - Hz
+     - ds ``ac`` (12 runs: 0.7 / 1.0 / 1.3 x at each corner)
+   * - Upper corner after trim, at 27 C and 1.8 V, each process, 0.7 to 1.3 x
+     - trimmed
+     - 147.28
+     - 148.58
+     - 151.73
+     - Hz
+     - ds ``trim``; rows ``trim_*`` (142.5 to 157.5)
+   * - Upper corner with the 27 C code held, 0 to 70 C, 1.62 to 1.98 V
+     - trimmed
+     - 134.14
+     -
+     - 162.55
+     - Hz
+     - row ``fh_held`` (110 to 195)
+   * - Input noise density at 1 Hz
+     - trimmed
+     - 1318
+     - 1351
+     - 1473
+     - nV/rtHz
+     - ds ``ds_noise``
+   * - Input noise density at 10 Hz
+     - trimmed
+     - 360
+     - 374
+     - 404
+     - nV/rtHz
+     - ds ``ds_noise``
+   * - Input noise density at 100 Hz
+     - trimmed
+     - 147
+     - 164
+     - 188
+     - nV/rtHz
+     - ds ``ds_noise``
+   * - Input noise, 0.5 to 150 Hz
+     - trimmed
+     - 3.01
+     - 3.17
+     - 3.46
+     - uVrms
+     - row ``noise`` (at most 6)
+   * - CMRR at 50 Hz, electrodes of 10 and 11 kohm
+     - trimmed
+     - 81.6
+     - 82.5
+     - 83.2
+     - dB
+     - ds ``ds_rejection``
+   * - PSRR at 50 Hz, on ``out - vcm``
+     - trimmed
+     - 55.3
+     - 56.1
+     - 56.6
+     - dB
+     - ds ``ds_rejection``
+   * - Input impedance at 50 Hz, ``inn`` (feedback side)
+     - trimmed
+     - 73.1
+     - 82.4
+     - 93.8
+     - Mohm
+     - ds ``ds_rejection``
+   * - Input impedance at 50 Hz, ``inp`` (capacitive, -91 deg)
+     - trimmed
+     - 1061
+     - 1104
+     - 1157
+     - Mohm
+     - ds ``ds_rejection``
+   * - Output DC level, ``out - vcm``, AC-coupled inputs
+     - trimmed
+     - -7.80
+     - 0.32
+     - 0.32
+     - mV
+     - ds ``ds_rejection``; -3.40 to 0.32 mV at the reset code (row ``leak_shift``)
+   * - ``vcm``
+     - trimmed
+     - 0.728
+     - 0.810
+     - 0.892
+     - V
+     - ds ``ds_rejection`` (0.45 vdd)
+   * - THD, 4 mVpp at 10 Hz, short record (0.5 s, last 3 periods)
+     - trimmed
+     -
+     - 0.023
+     -
+     - %
+     - ds ``ds_thd`` at tt; at the hot corners the output's mean still moves in this record
+       (1.06 % at ss_hot, 0.99 % at ff_hot), so only the tt figure is given here
+   * - THD, 4 mVpp at 10 Hz, after a 50 mV electrode step, mean settled (model)
+     - c = 1, code 5
+     - 0.0002
+     - 0.0038
+     - 0.44
+     - %
+     - model bench ``thd_pct`` (stretch row ``model_thd``, at most 1); DC shift 60.0 to 67.7 mV
+   * - Recovery from a 50 mV electrode step, settle pulsed 1 ms: back within 10 mV of vcm
+     - trimmed
+     - 0.180
+     - 0.180
+     - 0.196
+     - ms
+     - ds ``ds_recovery``; peak 294 to 322 mV, before settle is asserted
+   * - Settling of ``xp`` after power-up with ``settle`` high
+     - trimmed
+     - 0.547
+     - 0.708
+     - 0.888
+     - ms
+     - ds ``power``; row ``settle_time`` (at most 1)
+   * - Supply current, bench current included
+     - trimmed
+     - 0.804
+     - 0.841
+     - 0.919
+     - uA
+     - ds ``power``; row ``supply_current`` at tt (at most 1.4)
+   * - Core area (``ember_core``, drawn)
+     -
+     -
+     - 192,656
+     -
+     - um²
+     - ``signoff run signoff/ember_core.toml``; 443.5 x 434.4 um
+
+The lower corner's minimum is at ss_cold, where the pseudoresistor is 3300 Tohm; below about
+0.001 Hz the channel is in effect DC-coupled through Cin for minutes after a disturbance, which
+``settle`` clears. The ``ds_noise`` deck's own gain sweep starts at 1 mHz and so found no lower corner
+at ss_cold; the row's ``ac`` deck sweeps from 1 uHz. The untrimmed spread of f_H (88.9 to
+193.9 Hz) is what the trim takes out: after trim every process and bench current lands at 147.28
+to 151.73 Hz at 27 C and 1.8 V, and temperature and supply then move it by the held-code range.
+The trimmed decks at each corner hold the code found at 27 C and 1.8 V, so their f_H is that of
+the held code at the corner's own temperature and supply: 148.6 Hz (tt), 136.9 Hz (ss_hot),
+158.8 Hz (ss_cold) and 139.8 Hz (ff_hot), from ``ds_noise``.
+
+Curves
+------
+
+All curves are drawn by ``doc/datasheet_plots.py`` and ``model/records.py`` from the runs of
+``make datasheet``; the layout pictures by ``make layout-png`` and ``make flow-png``.
+
+.. image:: plots/ds_gain.png
+
+Gain from the ``inn`` electrode at each corner, trimmed at 1.0 x, extracted core (``ds_noise``).
+The lower corner moves with the pseudoresistor's leakage, by three decades from ss_cold to
+ff_hot; the upper corner is that of the code found at 27 C and 1.8 V, held at the corner.
+
+.. image:: plots/ds_noise.png
+
+Input-referred noise density, trimmed, extracted core (``ds_noise``, ``.noise`` referred to the
+``inn`` electrode).
+
+.. image:: plots/ds_fh_code.png
+
+f_H against the fine code at c = 1 (and code 5 at c = 0 and c = 3), model and extracted core,
+untrimmed, 50 nA (model bench).
+
+.. image:: plots/model_records.png
+
+THD and the output's DC shift against the tone's amplitude, from the model at tt and ff_hot, each
+record after a 50 mV electrode step and run until the output's mean has stopped moving
+(``make model-records``, ``doc/model_records.rst``). At tt THD stays under 0.004 % up to 4 mVpp
+and is 0.11 % at 10 mVpp; at ff_hot, where the lower corner is 0.3 Hz and the pseudoresistor
+carries more of the signal, it rises from 0.02 % at 0.1 mVpp to 0.44 % at 4 mVpp and 5.1 % at
+10 mVpp (1 Vpp at the output). The DC shift grows from under 0.1 mV at 0.1 mVpp to 62 mV at
+4 mVpp at both corners, and to 65 mV (tt) and 72 mV (ff_hot) at 10 mVpp.
+
+.. image:: plots/core_layout.png
+   :width: 400
+
+``ember_core`` as drawn, 443.5 x 434.4 um: the OTA above the capacitor array, the feedback
+networks between.
+
+The Verilog-A model
+-------------------
+
+``model/ember_chan.va`` models the channel pin for pin (``model/ember_chan.spice`` wraps it as the
+subcircuit ``ember_chan``). ``make model`` compiles it with OpenVAF into
+``build/model/ember_chan.osdi``, and ``model/example.sp`` shows how to load it in plain ngspice
+(``pre_osdi``, then the wrapper): run from the project's root, it printed a gain of 39.98 dB,
+f_H = 145.2 Hz (20 points a decade, both electrodes driven) and 3.13 uVrms of input noise over
+0.5-150 Hz at c = 1, code 5, 27 C. Its default parameters are the tt figures of a model bench
+run, written into ``model/ember_chan_defaults.vams`` by ``make model-defaults``; parameters of
+another corner come from that corner's ``model_params.json`` in a model bench run, and can be
+given on the ``.model`` line. The model has no mismatch and no supply dependence beyond vcm =
+0.45 vdd and the clipping levels.
+
+The model against the extracted core, from the model bench of ``make datasheet`` (the same
+figures as the ``model`` bench of ``signoff run signoff/ember.toml``), bench current 50 nA:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+   * - f_H at c = 1, code 5: model / transistors (Hz)
+     - 147.82 / 148.56
+     - 121.04 / 121.43
+     - 139.71 / 140.97
+     - 151.79 / 152.86
+   * - worst f_H difference over six settings (%, row ``model_fh``, at most 5)
+     - 0.54
+     - 0.39
+     - 0.89
+     - 0.97
+   * - f_H span, code 15 over code 0: model / transistors (row ``model_span``, 1.7 to 1.94)
+     - 1.8067 / 1.8075
+     - 1.8048 / 1.8044
+     - 1.7951 / 1.7939
+     - 1.8176 / 1.8141
+   * - model's midband gain (dB)
+     - 39.90
+     - 39.81
+     - 39.82
+     - 39.98
+   * - model's f_low (Hz)
+     - 0.0025
+     - 0.240
+     - 0.00016
+     - 0.313
+   * - input noise 0.5-150 Hz: model / transistors' ``.noise`` (uVrms)
+     - 3.125 / 3.173
+     - 3.524 / 3.477
+     - 2.997 / 3.036
+     - 3.512 / 3.412
+   * - THD of 4 mVpp at 10 Hz after the 50 mV step, mean settled (%)
+     - 0.0038
+     - 0.35
+     - 0.0002
+     - 0.44
+   * - output DC shift from the rectified tone (mV)
+     - 61.8
+     - 67.7
+     - 60.0
+     - 62.3
+
+The model's f_low lies 3 % (tt), 12 % (ss_hot) and 12 % (ff_hot) above the transistors' (0.00240,
+0.215 and 0.279 Hz in the ``ac`` deck at code 5, 1.0 x): its pseudoresistor is an exponential fit
+over +-0.5 V, 18 % off at worst at tt and 53 % at ss_cold, where the element is 3300 Tohm. At
+ss_cold the ``ac`` deck gives 0.000121 Hz against the model's 0.000157 Hz. The output's DC shift comes from the
+pseudoresistors' unequal conduction in their two directions; ``make model-records`` gives it,
+with THD, from 0.1 to 10 mVpp at tt and ff_hot (``doc/model_records.rst``).
+
+Deviation from the specification
+--------------------------------
+
+The specification gives Cin as 20 pF and Cf as 200 fF. The channel has 40 pF and 400 fF on each
+side, the same ratio, so the gain stays at 100. With the specification's values the drawn
+pseudoresistor pair (1.42 Tohm at ff_hot, extracted) gave f_low = 0.56 Hz at ff_hot on the
+schematic, over the 0.5 Hz limit; the doubled pair gives 0.279 Hz on the extracted core. The
+price is area (the capacitor array is 117,300 um²) and a larger input capacitance. The deviation
+stays open in the project's pending list as ``cin_cf_doubled``.
+
+What is not drawn
+-----------------
+
+- ``ember_dac`` and ``ember_cmref`` have no layout; they are simulated from their schematics
+  everywhere, with estimated wire loads only on the nets that join them to the core.
+- The wells of the pseudoresistors are modelled by ``ember_wells`` (their junctions to the
+  substrate), which Magic does not extract.
+- The trim register has a routed block from the flow (the picture above) but is not placed
+  beside the core; no top level joins the core, the DAC, the reference and the register.
+- Wire resistance inside the core is not extracted, and no density or antenna rule was run on
+  the core (DRC here is signoff's Magic run).
