@@ -6,6 +6,7 @@ those of a model bench run there (block runs on the extracted core).
 
 Writes doc/model_records.rst and doc/plots/model_records.png; run by `make model-records`."""
 import json
+import os
 import subprocess
 import sys
 import tomllib
@@ -118,10 +119,20 @@ def write_plot(results):
     fig.savefig(PLOT, dpi=90)
 
 
+def spice_start_up():
+    """The records run ngspice outside signoff: a start-up file with the same settings as the
+    model bench's runs, and the project's root on the source path for the fixture's includes."""
+    (OUT / ".spiceinit").write_text("\n".join([
+        "set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
+        "set ngbehavior=hsa", f"setcs sourcepath = ( $sourcepath '{ROOT}' )", ""]))
+    os.environ["SPICE_USERINIT_DIR"] = str(OUT)
+
+
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
     osdi = bench.compile_model(OUT)
     params = {corner: corner_params(corner) for corner in CORNERS}
+    spice_start_up()
     jobs = {}
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         for corner in CORNERS:
