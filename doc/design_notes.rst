@@ -261,3 +261,75 @@ Layout
     extracted core it puts f_low at 14.2 Hz at ss_hot and outside the limit at three of the
     four corners, against 0.28 Hz at worst without it. A first try at L = 0.5 um moved f_low only to 0.31 Hz, inside the
     limit, so it would not have been caught, and was dropped.
+
+Verilog-A model (``ember_chan_va``)
+-----------------------------------
+
+Figures here come from ``signoff sim signoff/ember.toml model --corner C --samples 0``: the model
+against the extracted core, with ember_wells, ember_dac and ember_cmref as schematics.
+
+1. The first equation for the OTA, ``I_ota tanh(g vid / I_ota)`` with g = Gm/I, has a
+   small-signal gain of Gm/I in 1/V, not Gm in siemens, which would have put f_H millions of
+   times too high (review finding M4). The output current is ``I_max tanh(Gm vid / I_max)``,
+   with Gm = (Gm/I) I_ota, Gm/I read from the core at the DAC's two ends and interpolated in
+   log I, and I_max the output's short-circuit current at a 100 mV input, both from block runs.
+2. A 2 q I shot noise on the pseudoresistor's net current vanishes at its own operating point,
+   where the element carries 4 kT / R (review finding M5). Each exponential branch has its own
+   shot noise, divided by its slope factor so that the two give 4 kT / R at 0 V. At tt the
+   model's integrated input noise over 0.5-150 Hz is 3.125 uVrms against the transistors'
+   3.173 uVrms from their own ``.noise`` run.
+3. The load capacitance was first read at 10 Hz. At ff_hot an open CL switch leaks enough that
+   its unit counts for more at 10 Hz than at the upper corner, and the straight-line check of
+   CL against the coarse setting failed. CL is now read at 150 Hz.
+4. The core's operating point at ss_cold, with every pin held by a source, failed Newton, gmin
+   stepping and source stepping at the nominal current, and ngspice fell back on its transient
+   op. That point had the cascode bias ``xota_vbpc`` at 1.26 V against 0.54 V at the DC
+   solution, so the bench refuses a transient op. Attempt 1: 5000 Newton iterations in place of
+   1000 solved that point by gmin stepping. Attempt 2: the next failure, vxp at vcm + 100 mV
+   after the CL switches had moved, failed again from a ``dc`` sweep of vxp from its old value,
+   and after ngspice's ``reset``; its transient op gave the output current as -33 nA against
+   +182 nA at the DC solution. Whether a point converges there depends on the start and the
+   solver: the same values in a fresh process failed with Sparse and converged with KLU, and
+   setting the bias current to the value the deck already held turned a converging start into a
+   failing one. Attempt 3, kept: on a fallback, a fresh process takes over with every option and
+   source value set since, and tries Sparse, then KLU, then 1000 gmin steps.
+5. Planted fault 2 (bit 3 of the DAC as 4 units) gives a current ratio of 27/16 at code 15,
+   not the 23/16 that the plan expected, and f_H's span under the fault is (27/16)^0.92 =
+   1.594 at tt, only 0.006 under the first lower bound of ``model_span`` (1.6). The span is the
+   DAC's ratio raised to the slope of log f_H against log I, which the model bench measured at
+   0.89 to 0.90 at the four corners. The row is now 1.7 to 1.94: it admits slopes from 0.80 to
+   1 with a correct DAC, and no DAC whose ratio is under 1.7 passes at any slope up to 1 (weak
+   inversion).
+
+6. The THD record first started at 6 s and tripled, saving every point, up to 600 s. At ss_cold
+   the pseudoresistor is 2200 Tohm at 0 V and the output's mean relaxes with Cf R near 1000 s:
+   after 590 s the mean had moved 40 mV and was still moving, so the bench failed and took every
+   model row at ss_cold with it. The record now runs six of these time constants (at least 6 s)
+   and saves only its last 70 cycles, in which the mean must have stopped moving before THD is
+   taken over 10 of them; the level before the step comes from the operating point.
+
+Trim register (``ember_trimreg``)
+---------------------------------
+
+These record how the write deck (``bench/logic/write_deck.py``) is built round what ngspice's
+``d_cosim`` and Icarus do; the reasons stand in the deck's own comments.
+
+1. Icarus runs its design once in an ngspice process, so a separate ``op`` before the
+   transient would use it up. The deck reads the loop's operating point from the transient's
+   first point and fails if the loop is off its linear point there.
+2. An ``adc_bridge`` with two thresholds hands Icarus an ``x`` on a ramp, which it takes as a
+   second rising edge. The receiving bridges have one threshold at vdd/2.
+3. Without a maximum step the 40.5 ms transient took 44,000 points; with a 10 us maximum step
+   it takes about 9,300 (review finding M2). The deck prints the count and fails above 20,000.
+4. Each tone window starts at least five time constants of the lower f_H after its write, so
+   the second write is at 20.5 ms and its window at 30.5-40.5 ms.
+5. A word shifted LSB first must move the tone the other way from a right one, or a reversed
+   write could pass. The first code is c 3, code 0 (lowest f_H) and the second c 0, code 11;
+   read LSB first they become c 0, code 3 and c 3, code 4.
+
+Trim register flow
+------------------
+
+1. The flow repairs hold on its own parasitic estimate, while the flow bench extracts again at
+   each corner's RC rules (``flow/corner_timing.tcl``); ``HOLD_SLACK_MARGIN`` keeps 0.1 ns in
+   hand for that difference.

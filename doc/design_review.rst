@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any circuit was designed, and its findings are R1 to R16. A second
-review of the plan added S1 to S4, and a review of the coarse trim added C1 and C2. Each row gives
+review of the plan added S1 to S4, a review of the coarse trim added C1 and C2, and a review of
+the plan for the model, the trim register and its flow added M1 to M5. Each row gives
 the failing case, its severity, the fix or the reason for none, the test or run that covers it,
 and the result now. Unless a row says otherwise, the results come from one
 ``signoff run signoff/ember.toml`` in which ``ember_core`` is its drawn layout as Magic extracts it
@@ -210,8 +211,65 @@ mismatch samples that the rows name. Figures of a drawn cell's own configuration
      - ``le`` can be read as a strobe or as a clocked enable.
      - ``le`` is sampled on the rising edge of ``clk``; the write sequence and a daisy chain
        go under test.
-     - the logic bench, when built
-     - Not built yet; the rule is in the pending list.
+     - ``logic_bench`` (the Verilator testbench's writes with ``le`` pulses, ``le`` held for
+       several edges, and two registers chained); ``logic_reset``
+     - 0 of 166,458 checks failed and 0 unknown bits after reset, in the ``logic`` bench of
+       ``signoff run signoff/ember.toml`` (RTL). Planted fault 4 (the word shifted LSB first)
+       gave ``failures`` = 99,283 in ``signoff sim signoff/ember.toml logic`` on a patched copy.
+   * - M1
+     - high
+     - Planted fault 2 (bit 3 of the DAC as 4 units) moves both sides of ``model_fh``
+       together, since the model reads its DAC weights from the same faulted DAC, so no
+       circuit fault moves a model row.
+     - The model bench prints the model's span f_H(code 15) / f_H(code 0) at c = 1, held by
+       the own row ``model_span``; a second ``[[fault]]`` with the same patch names it. The
+       plan's bound of 1.6 rested on a faulted ratio of 23/16; the fault gives 27/16, and
+       its span came out at 1.594, so the row is 1.7 to 1.94 (design notes, model 5).
+     - ``model_span`` at every corner; the ``[[fault]]`` ``dac_bit3_in_the_model``
+     - Span 1.7951 (ss_cold) to 1.8176 (ff_hot) in ``signoff sim signoff/ember.toml model``
+       at each corner, against 1.7939 to 1.8141 for the transistors. On a copy with the
+       fault, ``signoff sim ... model --corner tt`` gave 1.594, under the row.
+   * - M2
+     - medium
+     - Nanosecond edges held over 40 ms of tone make millions of points in the write deck.
+     - The clock is a PWL burst that stops after the ``le`` edge; the transient's maximum
+       step is 10 us; the deck prints its point count and fails above 20,000.
+     - the ``logic`` bench's write deck
+     - 9,335 points, 0 failures, in the ``logic`` bench of ``signoff run
+       signoff/ember.toml``; the deck's comment gives 44,000 points without the maximum step.
+   * - M3
+     - medium
+     - In a daisy chain ``sdi`` is the upstream ``sdo``, which moves just after its clock;
+       a downstream clock a little late takes the new bit.
+     - ``sdo`` is launched on the falling edge of ``clk``; the SDC sets the minimum input delay
+       of ``sdi`` to 0 and times ``sdo`` against the rising edge; the datasheet states the
+       skew that a chain allows.
+     - ``slack_fast`` and ``slack_slow`` (hold and setup, 5 % derate); the chain of two
+       registers in the Verilator testbench
+     - Worst hold slack 0.310 ns at the fast corner and 1.001 ns at the slow one (``sdi`` to
+       the first shift flop, ``sdi`` taken at the edge itself); ``sdo``'s earliest change
+       25.51 ns after the rising edge at the fast corner. The datasheet's chain skew follows
+       from these reports of the ``flow`` bench.
+   * - M4
+     - low
+     - ``I_ota tanh(g vid / I_ota)`` with g = Gm/I has a gain of Gm/I in 1/V, which would put
+       the model's f_H millions of times too high.
+     - i_out = I_max tanh(Gm vid / I_max), Gm = (Gm/I) I_ota, both from block runs of the
+       extracted core.
+     - ``model_fh`` at every corner
+     - Worst f_H difference 0.39 % (ss_hot), 0.54 % (tt), 0.89 % (ss_cold), 0.97 % (ff_hot)
+       over the six settings, at most 5 %, in ``signoff sim signoff/ember.toml model`` at
+       each corner on the extracted core.
+   * - M5
+     - low
+     - A 2 q I shot noise on the pseudoresistor's net current vanishes at 0 V, where the
+       element carries 4 kT / R.
+     - Each exponential branch has its own shot noise, divided by its slope factor, which
+       gives 4 kT / R at 0 V; the bench prints the model's noise beside the transistors'.
+     - the model bench's ``noise_uvrms`` and ``chan_noise_uvrms``
+     - Model against transistors, 0.5-150 Hz at code 5, c = 1: 3.125 / 3.173 uVrms (tt),
+       3.524 / 3.477 (ss_hot), 2.997 / 3.036 (ss_cold), 3.512 / 3.412 (ff_hot), from the
+       same runs as M4.
 
 Crossings of the ranges
 -----------------------

@@ -32,8 +32,9 @@ overload recovery.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/ember.toml` (SIGNOFF OPEN, 24 of 30 rows
-met, the six open rows all on the pending list, both planted faults caught), at the corner named.
+Every figure below comes from one `signoff run signoff/ember.toml` (SIGNOFF OPEN: all 31 rows
+met at every corner and all four planted faults caught; the one open item is the capacitor
+deviation below, which `signoff/pending` holds), at the corner named.
 In that run `ember_core` is simulated from its drawn layout as Magic extracts it (devices and
 wiring capacitance; wire resistance is not extracted), and `ember_dac`, `ember_cmref` and
 `ember_wells` from their schematics, with estimated wire loads only on the nets that join the core
@@ -63,7 +64,14 @@ corners with the passives high and ff_hot with them low.
 | Upper corner after trim at every corner, 0.7 x (own row, `trim`) | 142.5 to 157.5 Hz | 148.58 Hz | tt | 148.58 to 150.13 Hz | extracted core |
 | Upper corner after trim at every corner, 1.3 x (own row, `trim`) | 142.5 to 157.5 Hz | 147.28 Hz | tt | 147.28 to 151.51 Hz | extracted core |
 | DAC span, I(ib) at code 15 over code 0 (own row, `blk_dac`) | 1.918 to 1.957 | 1.9376 | tt | 1.9375 to 1.9376 | schematic (DAC alone) |
-| Model, trim register and its flow | | | | not built yet | |
+| Model against the transistors: worst f_H difference over six trim settings (`model`) | at most 5 % | 0.965 % | ff_hot | 0.390 to 0.965 % | model and extracted core |
+| Model's f_H span, code 15 over code 0 at c = 1 (own row, `model`) | 1.7 to 1.94 | 1.7951 | ss_cold | 1.7951 to 1.8176 | model |
+| Model: THD of 4 mVpp at 10 Hz after a 50 mV electrode step (`model`, stretch) | at most 1 % | 0.44 % | ff_hot | 0.0002 to 0.44 % | model |
+| Trim register: failed checks of its three benches (`logic`) | 0 | 0 | | 0 of 166,458 testbench checks; write deck 9,335 points | RTL, and the model |
+| Trim register: unknown bits after reset, Icarus (`logic`) | 0 | 0 | | | RTL |
+| Trim register: worst setup or hold slack, slow corner (`flow`) | at least 0 | 1.001 ns | hold | setup 10.728 ns | routed, sky130hd |
+| Trim register: worst setup or hold slack, fast corner (`flow`) | at least 0 | 0.310 ns | hold | setup 11.887 ns | routed, sky130hd |
+| Trim register: routed DRC and antenna violations (`flow`) | 0 | 0 | | 57 cells, core 1,506 um² | routed, sky130hd |
 
 The trim sets, in the same run (full code as c, fine code, f_H at 27 C on that corner's process):
 
@@ -78,7 +86,19 @@ and at ss 0.7 x the coarse trim has no further step down. The planted faults of 
 pseudoresistor devices drawn at minimum length push `f_low` to 14.2 Hz at ss_hot, and DAC bit 3
 drawn as 4 units gives a span of 1.688, outside `dac_span`.
 
-The rows still open are listed, with their reasons, in `signoff/pending`, which CI prints.
+The model rows compare the Verilog-A model (`model/ember_chan.va`), with parameters from the model
+bench's own block runs of the extracted core at the same corner, against the extracted channel;
+the model is never fitted to the channel's f_H. The logic rows come from RTL simulation (Verilator
+and Icarus) and from the register writing two codes into the model through ngspice's `d_cosim`;
+the flow rows from the stock OpenROAD flow on sky130hd, re-timed at each corner from parasitics
+extracted at that corner's RC, with a 5 % derate. Planted fault 2 (DAC bit 3 as 4 units) is caught
+on both `dac_span` and `model_span`, and planted fault 4 (the word shifted LSB first) on
+`logic_bench`.
+
+What stays open is listed, with its reason, in `signoff/pending`, which CI prints.
+
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives what a user of the channel may rely
+on at the four corners, before and after trim, with the run and netlist behind each figure.
 
 Two runs outside CI, both on the extracted core, add to these. `make long-runs` writes
 `doc/long_runs.rst`:
@@ -129,16 +149,38 @@ The rows of these configurations run on each cell's extracted layout. A planted 
 one Cin unit out of the caps script fails LVS in both `ember_caps` and `ember_core`. DRC here is
 signoff's Magic run; density and antenna rules are not run.
 
+## Deviation from the specification
+
+The specification gives Cin as 20 pF and Cf as 200 fF. The channel has 40 pF and 400 fF on each
+side, the same ratio and so the same gain of 100. With the specification's values the drawn
+pseudoresistor pair (1.42 Tohm at ff_hot, extracted) gave f_low 0.56 Hz at ff_hot on the
+schematic, over the 0.5 Hz limit; the doubled pair gives 0.279 Hz on the extracted core (design
+notes, pseudoresistor 10 to 15). The deviation stays open in `signoff/pending` as
+`cin_cf_doubled`, and the datasheet states it.
+
 ## Commands
 
     make          # the main job: the channel's typical-corner characterisation, with the trim procedure
-    make test     # the test command: builds the netlists and the layout, runs signoff on every configuration, and the own tests
+    make test     # the test command: builds the netlists, the layout and the model, runs signoff on every configuration, and the own tests
 
-Both install what they use (ngspice, Magic and pytest, when missing). The project needs `signoff`, the
-sign-off command installed on the machine (read `signoff help`), and the sky130A kit under
-`$PDK_ROOT`. A run is signed off only when the
-last line that `signoff run` prints is `SIGNOFF PASS`; `SIGNOFF OPEN` means that every failure is
-on the pending list.
+Both install what a package manager serves (ngspice, Magic, Icarus Verilog, Verilator and pytest,
+when missing) and stop with a message naming what is missing otherwise. The project needs:
+
+- `signoff`, the sign-off command installed on the machine (read `signoff help`). A run is
+  signed off only when the last line that `signoff run` prints is `SIGNOFF PASS`; `SIGNOFF OPEN`
+  means that every failure is on the pending list.
+- the sky130A kit under `$PDK_ROOT`;
+- OpenVAF, which compiles the Verilog-A model for ngspice's OSDI loader;
+- Icarus Verilog with ngspice's co-simulation library `ivlng.so`, and Verilator, for the trim
+  register's benches;
+- Yosys with `read_slang`, OpenROAD and OpenROAD-flow-scripts in `$FLOW_HOME`, for the register's
+  flow.
+
+Other targets, all outside CI: `make datasheet` (the datasheet's runs at the four corners, into
+`doc/datasheet_results.rst` and the curves in `doc/plots`), `make model-records` (the model's long
+THD records, into `doc/model_records.rst`), `make model-defaults` (the model's default parameters
+from a model bench run at tt), `make long-runs`, `make crossings`, `make channel-crossings`,
+`make plots`, `make layout-png`, `make flow-png`.
 
 ## Layout of the repository
 
@@ -147,7 +189,11 @@ on the pending list.
 | `circuit/` | one subcircuit a file; `ember_chan.spice` is the top, `ember_core.spice` the drawn core's schematic. Files with a `_gen.py` script beside them are generated by it. |
 | `layout/` | one Magic Tcl script a drawn cell, and `draw.tcl` with the two painting helpers they share; `make layout` runs them and writes GDS under `build/gds` only |
 | `bench/` | plain ngspice testbenches: the channel decks (`ac`, `tran`, `power`, `ota`, `stab`), block decks (`blk_*`), the shared fixture, the measurement scripts in `bench/measure/`, and the scripts of the runs outside CI (`chan_crossings.py`, `long_runs.py`) |
-| `trim/` | the production trim procedure (`ember_trim.py`) and the `trim` bench that drives it |
+| `trim/` | the production trim procedure (`ember_trim.py`, with the serial word for one channel or a chain) and the `trim` bench that drives it |
+| `model/` | the channel's Verilog-A model (`ember_chan.va`, its wrapper `ember_chan.spice` and its generated defaults), the `model` bench and its fits, the long records (`records.py`) and an example deck for plain ngspice (`example.sp`) |
+| `rtl/` | the trim register in SystemVerilog |
+| `bench/logic/` | the register's Verilator testbench, its Icarus reset test, the deck that writes into the model, and the `logic` bench that runs the three |
+| `flow/` | the register's OpenROAD flow (`run.sh`, `config.mk`, the SDC), the per-corner timing script and the `flow` bench |
 | `gmid/` | gm/ID tables of the kit's devices at 27 C, made by `make gmid` |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | own tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
