@@ -299,7 +299,8 @@ against the extracted core, with ember_wells, ember_dac and ember_cmref as schem
    DAC's ratio raised to the slope of log f_H against log I, which the model bench measured at
    0.89 to 0.90 at the four corners. The row is now 1.7 to 1.94: it admits slopes from 0.80 to
    1 with a correct DAC, and no DAC whose ratio is under 1.7 passes at any slope up to 1 (weak
-   inversion).
+   inversion). In ``signoff run signoff/ember.toml`` the fault then gave 1.5857 (ss_cold) to
+   1.602 (ff_hot): under the first bound the fault would have passed at ff_hot.
 
 6. The THD record first started at 6 s and tripled, saving every point, up to 600 s. At ss_cold
    the pseudoresistor is 2200 Tohm at 0 V and the output's mean relaxes with Cf R near 1000 s:

@@ -215,7 +215,7 @@ mismatch samples that the rows name. Figures of a drawn cell's own configuration
        several edges, and two registers chained); ``logic_reset``
      - 0 of 166,458 checks failed and 0 unknown bits after reset, in the ``logic`` bench of
        ``signoff run signoff/ember.toml`` (RTL). Planted fault 4 (the word shifted LSB first)
-       gave ``failures`` = 99,283 in ``signoff sim signoff/ember.toml logic`` on a patched copy.
+       gave ``failures`` = 99,283 and is caught, in the same run.
    * - M1
      - high
      - Planted fault 2 (bit 3 of the DAC as 4 units) moves both sides of ``model_fh``
@@ -227,8 +227,9 @@ mismatch samples that the rows name. Figures of a drawn cell's own configuration
        its span came out at 1.594, so the row is 1.7 to 1.94 (design notes, model 5).
      - ``model_span`` at every corner; the ``[[fault]]`` ``dac_bit3_in_the_model``
      - Span 1.7951 (ss_cold) to 1.8176 (ff_hot) in ``signoff sim signoff/ember.toml model``
-       at each corner, against 1.7939 to 1.8141 for the transistors. On a copy with the
-       fault, ``signoff sim ... model --corner tt`` gave 1.594, under the row.
+       at each corner, against 1.7939 to 1.8141 for the transistors; the same in ``signoff
+       run signoff/ember.toml``, where the fault gave 1.5857 (ss_cold) to 1.602 (ff_hot),
+       under the row at every corner, and is caught.
    * - M2
      - medium
      - Nanosecond edges held over 40 ms of tone make millions of points in the write deck.
@@ -341,3 +342,8 @@ and KLU from a reset circuit found the point, so the deck gave its figures (desi
 testbenches 4 and 11). The trim procedure retries its op in the same way inside its ngspice process and
 logs no line for it, so how often it needed the second solver at these points was not counted.
 
+
+The model, logic and flow benches were not run at crossings beyond the four corners. The model
+bench ran at tt, ss_hot, ss_cold and ff_hot, where ss_cold needed a fresh ngspice process with
+KLU for some of the core's operating points (design notes, model 4); the logic bench has no
+corner, and the flow bench times the register at the kit's slow and fast libraries only.
