@@ -88,8 +88,9 @@ def parse_figures(stdout, bench, corner):
         match = RESULT.match(line)
         if match and match.group(1) == bench and match.group(2) == corner:
             for item in match.group(3).split(", "):
-                name, _, value = item.partition("=")
-                figures[name.strip()] = value.strip()
+                name, separator, value = item.partition("=")
+                if separator and re.fullmatch(r"[a-z0-9_]+", name.strip()):
+                    figures[name.strip()] = value.strip()
     return figures
 
 

@@ -9,7 +9,6 @@ none, go to doc/datasheet_results.rst; the curves' data stay in build/datasheet.
 """
 import argparse
 import csv
-import re
 import subprocess
 import sys
 import tomllib
@@ -17,26 +16,15 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+from chan_crossings import parse_figures  # noqa: E402
+
 BUILD = ROOT / "build/datasheet"
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot")
 MULTIPLIERS = {"0p7": 0.7, "1p0": 1.0, "1p3": 1.3}
 NOMINAL_BENCH_A = 50e-9
 TRIMMED_BENCHES = ("ds_rejection", "ds_noise", "ds_thd", "ds_recovery", "power")
 UNTRIMMED_BENCHES = ("ac",)
-RESULT = re.compile(r"^(\w+) (\S+): (.*)$")
-
-
-def parse_figures(stdout, bench, corner):
-    """Figures of the line "BENCH CORNER: name=value, ..." that signoff sim prints, as text."""
-    figures = {}
-    for line in stdout.splitlines():
-        match = RESULT.match(line)
-        if match and match.group(1) == bench and match.group(2) == corner:
-            for item in match.group(3).split(", "):
-                name, separator, value = item.partition("=")
-                if separator and re.fullmatch(r"[a-z0-9_]+", name.strip()):
-                    figures[name.strip()] = value.strip()
-    return figures
 
 
 def full_code(figures, label="1p0"):

@@ -309,6 +309,20 @@ against the extracted core, with ember_wells, ember_dac and ember_cmref as schem
    and saves only its last 70 cycles, in which the mean must have stopped moving before THD is
    taken over 10 of them; the level before the step comes from the operating point.
 
+7. The OTA's noise was first taken with the OTA closed in unity feedback through a 1e15 H
+   inductor from ``out`` to ``xn``. At ss_cold that op had no Newton solution with Sparse, KLU,
+   more iterations or more gmin or source steps, and its transient op latched ``out`` at 15 mV.
+   The noise now runs on the block runs' deck, every pin held, with one line more: ``out``'s
+   noise current, sensed by a current-controlled source, over Gm from ``xp``. At tt it gave the
+   same fit as the loop (white 1.352e-14 V2/Hz, flicker 1.183e-12 V2). Putting that source into
+   the block runs' own deck, so that one deck served both, moved which points converge at ss_cold:
+   the op at vxp = vcm - 100 mV then failed with all three solvers. The noise deck is written by
+   the same function with the extra line.
+8. The long records (``make model-records``) first failed at every amplitude: run outside
+   signoff, ngspice had no source path for the fixture's ``.include bench/tester_pins.spice``.
+   ``model/records.py`` now writes a start-up file with the model bench's settings and the
+   project's root on the source path.
+
 Trim register (``ember_trimreg``)
 ---------------------------------
 

@@ -21,18 +21,20 @@ LAYERS = [((64, 20), "#e8e8c8", "nwell", 0), ((65, 20), "#40a040", "diff", 0), (
           ((72, 20), "#808080", "met5", 7)]
 
 
-def main():
-    if not GDS.is_file():
-        print(f"error: {GDS} is missing; run make layout first")
-        return 1
+def save_picture(gds, png, top_name, pixels):
+    """Paints LAYERS of gds, whose top cell must be top_name, into png; returns the top cell's box
+    in um, or None with the reason printed."""
+    if not gds.is_file():
+        print(f"error: {gds} is missing")
+        return None
     layout = db.Layout()
-    layout.read(str(GDS))
+    layout.read(str(gds))
     top = layout.top_cell()
-    if top.name != "ember_core":
-        print(f"error: top cell is {top.name}, not ember_core")
-        return 1
+    if top is None or top.name != top_name:
+        print(f"error: top cell is {top.name if top else 'missing'}, not {top_name}")
+        return None
     view = lay.LayoutView()
-    index = view.load_layout(str(GDS), True)
+    index = view.load_layout(str(gds), True)
     view.clear_layers()
     for (layer, datatype), colour, name, dither in LAYERS:
         props = lay.LayerProperties()
@@ -46,9 +48,16 @@ def main():
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.zoom_fit()
-    PNG.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(PNG), 900, 900)
-    box = top.dbbox()
+    png.parent.mkdir(parents=True, exist_ok=True)
+    view.save_image(str(png), pixels, pixels)
+    return top.dbbox()
+
+
+def main():
+    box = save_picture(GDS, PNG, "ember_core", 900)
+    if box is None:
+        print("run make layout first")
+        return 1
     print(f"core_width_um = {box.width():.1f}")
     print(f"core_height_um = {box.height():.1f}")
     print(f"core_area_um2 = {box.width() * box.height():.0f}")

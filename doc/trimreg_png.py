@@ -8,10 +8,7 @@ import sys
 import zlib
 from pathlib import Path
 
-import klayout.db as db
-import klayout.lay as lay
-
-from layout_png import LAYERS
+from layout_png import save_picture
 
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build/flow/results/sky130hd/ember_trimreg/base/6_final.gds"
@@ -30,34 +27,11 @@ def mark_generated(path):
 
 
 def main():
-    if not GDS.is_file():
-        print(f"error: {GDS} is missing; run make flow first")
+    box = save_picture(GDS, PNG, "ember_trimreg", PIXELS)
+    if box is None:
+        print("run make flow first")
         return 1
-    layout = db.Layout()
-    layout.read(str(GDS))
-    top = layout.top_cell()
-    if top is None or top.name != "ember_trimreg":
-        print(f"error: top cell is {top.name if top else 'missing'}, not ember_trimreg")
-        return 1
-    view = lay.LayoutView()
-    index = view.load_layout(str(GDS), True)
-    view.clear_layers()
-    for (layer, datatype), colour, name, dither in LAYERS:
-        props = lay.LayerProperties()
-        props.source = f"{layer}/{datatype}@{index + 1}"
-        props.fill_color = int(colour[1:], 16)
-        props.frame_color = int(colour[1:], 16)
-        props.dither_pattern = dither
-        props.name = name
-        view.insert_layer(view.end_layers(), props)
-    view.max_hier()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.zoom_fit()
-    PNG.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(PNG), PIXELS, PIXELS)
     mark_generated(PNG)
-    box = top.dbbox()
     print(f"block_width_um = {box.width():.2f}")
     print(f"block_height_um = {box.height():.2f}")
     return 0

@@ -100,9 +100,11 @@ def channel_deck(workdir, header, netlist):
     return deck
 
 
-def core_deck(workdir, header, netlist, vdd):
+def core_deck(workdir, header, netlist, vdd, name="model_core.sp", extra=()):
+    """Every node of the core held by a source, the OTA biased by an ideal current. The block
+    runs use it as it is; the noise run adds the lines in extra."""
     vcm = 0.45 * vdd
-    deck = workdir / "model_core.sp"
+    deck = workdir / name
     deck.write_text("\n".join([
         "EMBER-SCALP model bench, blocks of the extracted core",
         f".include {header}",
@@ -112,7 +114,6 @@ def core_deck(workdir, header, netlist, vdd):
         "* 5000 iterations solve it by gmin stepping.",
         ".options abstol=1e-17 itl1=5000 gminsteps=100",
         "",
-        "* every node of the core held by a source, the OTA biased by an ideal current",
         f"vsupply vdd 0 dc {vdd}",
         f"vcmsrc vcm 0 dc {vcm}",
         f"vxp xp 0 dc {vcm} ac 0",
@@ -124,6 +125,7 @@ def core_deck(workdir, header, netlist, vdd):
         "vsettle settle 0 dc 0",
         f"vc0 c0 0 dc {vdd}",
         "vc1 c1 0 dc 0",
+        *extra,
         "xcore vdd 0 inp inn xp xn out vcm ib settle c0 c1 wellp welln ember_core",
         "xwells wellp welln 0 ember_wells",
         f".nodeset v(wellp)={vcm} v(welln)={vcm}",
@@ -132,35 +134,10 @@ def core_deck(workdir, header, netlist, vdd):
 
 
 def noise_deck(workdir, header, netlist, vdd):
-    """The OTA of the extracted core with every pin held, as in the block runs: its output noise
-    current, sensed by a noiseless current-controlled source, over its Gm from xp is its
-    input-referred noise. A first deck closed the OTA in unity feedback through an inductor, and
-    at ss_cold its op had no Newton solution with any solver and its transient op latched out at
-    15 mV; with out held the loop cannot latch."""
-    vcm = 0.45 * vdd
-    deck = workdir / "model_noise.sp"
-    deck.write_text("\n".join([
-        "EMBER-SCALP model bench, OTA noise of the extracted core",
-        f".include {header}",
-        f".include {netlist}",
-        ".options abstol=1e-17 itl1=5000 gminsteps=100",
-        f"vsupply vdd 0 dc {vdd}",
-        f"vcmsrc vcm 0 dc {vcm}",
-        f"vxp xp 0 dc {vcm} ac 1",
-        f"vxn xn 0 dc {vcm}",
-        f"vout out 0 dc {vcm}",
-        f"vinp inp 0 dc {vcm}",
-        f"vinn inn 0 dc {vcm}",
-        f"iib ib 0 dc {ideal_dac(NOMINAL_CODE)}",
-        "vsettle settle 0 dc 0",
-        f"vc0 c0 0 dc {vdd}",
-        "vc1 c1 0 dc 0",
-        "hsense sense 0 vout 1",
-        "xcore vdd 0 inp inn xp xn out vcm ib settle c0 c1 wellp welln ember_core",
-        "xwells wellp welln 0 ember_wells",
-        f".nodeset v(wellp)={vcm} v(welln)={vcm}",
-        ".end", ""]))
-    return deck
+    """The core deck with out's current as a voltage, by a noiseless current-controlled source.
+    It stays a deck of its own: the same source in the block runs' deck moved which of their
+    points converge at ss_cold (design notes, model 7)."""
+    return core_deck(workdir, header, netlist, vdd, "model_noise.sp", ["hsense sense 0 vout 1"])
 
 
 def model_card(params):
@@ -481,9 +458,14 @@ def pseudo_runs(deck, log, vdd, temp):
 
 
 def noise_runs(deck, log, temp):
+    """The OTA's input-referred noise on the core deck, with every pin held: out's noise current
+    over its Gm from xp. A first deck closed the OTA in unity feedback through an inductor, and at
+    ss_cold its op had no Newton solution with any solver and its transient op latched out at
+    15 mV; with out held the loop cannot latch."""
     session = Session(deck, log)
     try:
         set_option(session, f"temp={temp}")
+        set_ac(session, "vxp", 1)
         op(session)
         lines = session.command("noise v(sense) vxp dec 5 1 1000")
         if any("Transient op" in line for line in lines):
@@ -706,14 +688,14 @@ def transistor_side(workdir, vdd, temp):
     header, netlist = signoff_files()
     plates = switch_plates(netlist)
     decks = (channel_deck(workdir, header, netlist), core_deck(workdir, header, netlist, vdd),
-             noise_deck(workdir, header, netlist, vdd), pseudo_deck(workdir, header, netlist, vdd))
+             pseudo_deck(workdir, header, netlist, vdd), noise_deck(workdir, header, netlist, vdd))
     with ThreadPoolExecutor(max_workers=2) as pool:
         chan_job = pool.submit(channel_runs, decks[0], workdir / "model_chan.log", vdd, temp)
 
         def blocks():
             core = core_runs(decks[1], workdir / "model_core.log", vdd, temp, plates)
-            core["pseudo"] = pseudo_runs(decks[3], workdir / "model_pseudo.log", vdd, temp)
-            return core, noise_runs(decks[2], workdir / "model_noise.log", temp)
+            core["pseudo"] = pseudo_runs(decks[2], workdir / "model_pseudo.log", vdd, temp)
+            return core, noise_runs(decks[3], workdir / "model_noise.log", temp)
         block_job = pool.submit(blocks)
         chan = chan_job.result()
         core, noise = block_job.result()

@@ -109,3 +109,8 @@ def test_mismatch_range_without_sigma_is_read():
 def test_mismatch_range_with_a_garbled_sigma_is_not_read():
     _, spread = long_runs.parse_lines("ac ff_hot mismatch: f_low_hz=0.27733..0.28149(sigma x)\n", "ac", "ff_hot")
     assert spread == {}
+
+
+def test_an_item_without_a_value_is_not_a_figure():
+    stdout = "ac tt: gain_db=39.9, garbled, F_LOW=1\n"
+    assert chan_crossings.parse_figures(stdout, "ac", "tt") == {"gain_db": "39.9"}
