@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CHANNEL_BENCHES := ac tran power ota stab
 
-.PHONY: all characterise setup netlists layout layout-ota layout-pseudo layout-settle layout-caps layout-core gmid unit signoff test crossings channel-crossings long-runs layout-png plots clean
+.PHONY: all characterise setup netlists layout layout-ota layout-pseudo layout-settle layout-caps layout-core layout-dac layout-cmref layout-chan gmid unit signoff test crossings channel-crossings long-runs layout-png plots clean
 
 all: characterise
 
@@ -37,7 +37,7 @@ define magic_cell
 	@test -s build/gds/$(1).gds || { tail -20 build/layout/$(1).log; echo "error: no GDS for $(1)"; exit 1; }
 endef
 
-layout: $(addprefix layout-,ota pseudo settle caps core)
+layout: $(addprefix layout-,ota pseudo settle caps core dac cmref chan)
 
 layout-ota:
 	$(call magic_cell,ember_ota)
@@ -49,6 +49,12 @@ layout-caps:
 	$(call magic_cell,ember_caps)
 layout-core: layout-ota layout-pseudo layout-settle layout-caps
 	$(call magic_cell,ember_core)
+layout-dac:
+	$(call magic_cell,ember_dac)
+layout-cmref:
+	$(call magic_cell,ember_cmref)
+layout-chan: layout-core layout-dac layout-cmref
+	$(call magic_cell,ember_chan)
 
 gmid:
 	$(PYTHON) gmid/gmid.py
@@ -145,3 +151,21 @@ datasheet: setup netlists layout model
 	$(PYTHON) bench/datasheet.py
 	$(PYTHON) model/records.py
 	$(PYTHON) doc/datasheet_plots.py
+
+# the model bench at the 40 crossings of process, supply, temperature and passives, outside CI;
+# the table goes to doc/model_crossings.rst
+.PHONY: model-crossings thd-settled lef
+model-crossings: setup model netlists layout
+	$(PYTHON) model/crossings.py
+
+# THD of the extracted channel at ss_hot and ff_hot once its mean has settled, beside the model's,
+# outside CI; the table goes to doc/thd_settled.rst
+thd-settled: setup model netlists layout
+	$(PYTHON) bench/thd_settled.py
+
+# the macro's abstract for an integrator, written by Magic into build/lef
+lef: layout-chan
+	@mkdir -p build/lef
+	@(cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/ember_chan_lef.tcl </dev/null \
+	  > ember_chan_lef.log 2>&1) || { tail -20 build/layout/ember_chan_lef.log; exit 1; }
+	@test -s build/lef/ember_chan.lef || { tail -20 build/layout/ember_chan_lef.log; echo "error: no LEF for ember_chan"; exit 1; }

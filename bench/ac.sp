@@ -14,8 +14,8 @@ ven en 0 dc {0.45*vdd} ac 1
 * point. The op is tried with Sparse 1.3, then with KLU from a reset circuit, and the first one
 * at the point is kept, so the analyses after it run with that solver. The loop sits in the
 * deck itself, because an option set inside a sourced script does not reach the reset circuit.
-set op_xn = xchan.xn
-set op_xp = xchan.xp
+set op_xn = xn
+set op_xp = xp
 let op_try = 0
 let op_ok = 0
 while op_try < 2 & op_ok = 0
@@ -31,8 +31,8 @@ if op_ok = 0
   echo "error: loop off its linear point with both solvers"
   quit 1
 end
-let xn = v(xchan.xn)
-let xp = v(xchan.xp)
+let xn = v(xn)
+let xp = v(xp)
 let vo = v(out)
 let cm = v(vcm)
 echo "out_dc_v = $&vo"

@@ -8,12 +8,12 @@ vsupply vdd 0 dc {vdd}
 vsettle settled 0 pwl(0 0 5.1m 0 5.101m {vdd} 6.1m {vdd} 6.101m 0)
 vep ep 0 pwl(0 {0.45*vdd} 5m {0.45*vdd} 5.001m {0.45*vdd+50m})
 ven en 0 dc {0.45*vdd}
-.save v(out) v(vcm) v(xchan.xn) v(xchan.xp) v(vdd)
+.save v(out) v(vcm) v(xn) v(xp) v(vdd)
 
 .control
 * operating point: Sparse 1.3, then KLU from a reset circuit, as in bench/ac.sp
-set op_xn = xchan.xn
-set op_xp = xchan.xp
+set op_xn = xn
+set op_xp = xp
 let op_try = 0
 let op_ok = 0
 while op_try < 2 & op_ok = 0

@@ -9,8 +9,8 @@ ven en 0 dc {0.45*vdd}
 
 .control
 * operating point: Sparse 1.3, then KLU from a reset circuit, as in bench/ac.sp
-set op_xn = xchan.xn
-set op_xp = xchan.xp
+set op_xn = xn
+set op_xp = xp
 let op_try = 0
 let op_ok = 0
 while op_try < 2 & op_ok = 0

@@ -7,12 +7,12 @@ vsupply vdd 0 pwl(0 0 10u {vdd})
 vsettle settled 0 pwl(0 0 10u {vdd} 1m {vdd} 1.001m 0)
 vep ep 0 dc {0.45*vdd}
 ven en 0 dc {0.45*vdd}
-.save v(xchan.xp) v(xchan.xn) v(out) v(vcm) i(vsupply)
+.save v(xp) v(xn) v(out) v(vcm) i(vsupply)
 
 .control
 tran 2u 21m 0 20u uic
-meas tran xp_final find v(xchan.xp) at=21m
-meas tran xp_start find v(xchan.xp) at=11m
+meas tran xp_final find v(xp) at=21m
+meas tran xp_start find v(xp) at=11m
 meas tran out_final find v(out) at=21m
 meas tran vcm_final find v(vcm) at=21m
 let drift = abs(xp_final - xp_start)*1000
@@ -25,7 +25,7 @@ if abs(out_final - vcm_final) > 100m
   echo "error: out more than 100 mV from vcm after settling"
   quit 1
 end
-let xp_error = abs(v(xchan.xp) - xp_final)
+let xp_error = abs(v(xp) - xp_final)
 meas tran xp_settle_s when xp_error=5m cross=last
 let settle_ms = xp_settle_s*1000
 echo "xp_settle_ms = $&settle_ms"

@@ -7,7 +7,7 @@ vsupply vdd 0 pwl(0 {vdd} 13m {vdd} 13.001m {vdd+0.05})
 vsettle settled 0 dc 0
 vep ep 0 dc {0.45*vdd}
 ven en 0 pwl(0 {0.45*vdd} 1m {0.45*vdd} 1.001m {0.45*vdd+100u})
-.save v(out) v(vcm) v(xchan.xn) v(xchan.xp) v(vdd)
+.save v(out) v(vcm) v(xn) v(xp) v(vdd)
 
 .control
 * Operating point at the loop's linear point
@@ -16,8 +16,8 @@ ven en 0 pwl(0 {0.45*vdd} 1m {0.45*vdd} 1.001m {0.45*vdd+100u})
 * point. The op is tried with Sparse 1.3, then with KLU from a reset circuit, and the first one
 * at the point is kept, so the analyses after it run with that solver. The loop sits in the
 * deck itself, because an option set inside a sourced script does not reach the reset circuit.
-set op_xn = xchan.xn
-set op_xp = xchan.xp
+set op_xn = xn
+set op_xp = xp
 let op_try = 0
 let op_ok = 0
 while op_try < 2 & op_ok = 0

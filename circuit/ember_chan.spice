@@ -1,18 +1,19 @@
-* ember_chan: one EEG recording channel
+* ember_chan: one EEG recording channel, the drawn macro's schematic
+* ember_wells is left to the decks, because Magic extracts no well junction: a deck places it
+* on wellp and welln beside this cell. xp and xn are probe pins that a user leaves open.
 .include ember_core.spice
 .include ember_wells.spice
 .include ember_dac.spice
 .include ember_cmref.spice
 
-.subckt ember_chan vdd vss inp inn out ibias t0 t1 t2 t3 c0 c1 settle vcm
+.subckt ember_chan vdd vss inp inn out ibias t0 t1 t2 t3 c0 c1 settle vcm xp xn wellp welln
 
 * bias
 xdac vdd vss ibias t0 t1 t2 t3 ib vbn ember_dac
 xcmref vdd vss vbn vcm ember_cmref
 
-* the core and its pseudoresistor wells' junctions to the substrate
+* the core
 xcore vdd vss inp inn xp xn out vcm ib settle c0 c1 wellp welln ember_core
-xwells wellp welln vss ember_wells
 
 * estimated wire loads of the nets that join the core to the DAC and the reference
 cwvcm vcm vss 23f

@@ -25,12 +25,12 @@ ven en 0 dc {0.45*vdd} ac -0.5
 rep ep inp 10k
 ren en inn 10k
 
-xchan vdd 0 inp inn out ibias t0 t1 t2 t3 c0 c1 settle vcm ember_chan
+xchan vdd 0 inp inn out ibias t0 t1 t2 t3 c0 c1 settle vcm xp xn wellp welln ember_chan
 cload out 0 1p
 
 * the inputs sit on femtoampere currents: a small abstol, and a start at the common mode
 .options abstol=1e-17 itl1=1000
-.nodeset v(xchan.xp)={0.45*vdd} v(xchan.xn)={0.45*vdd} v(out)={0.45*vdd} v(vcm)={0.45*vdd}
+.nodeset v(xp)={0.45*vdd} v(xn)={0.45*vdd} v(out)={0.45*vdd} v(vcm)={0.45*vdd}
 
 .control
 pre_osdi build/model/ember_chan.osdi

@@ -297,7 +297,7 @@ class HeldNodes:
 
 
 def held_channel(xn, xp, out, vcm, vdd=1.8):
-    nodes = {"v(xchan.xn)": xn, "v(xchan.xp)": xp, "v(out)": out, "v(vcm)": vcm}
+    nodes = {"v(xn)": xn, "v(xp)": xp, "v(out)": out, "v(vcm)": vcm}
     return Channel(HeldNodes(nodes), vdd=vdd)
 
 

@@ -281,8 +281,8 @@ class Channel:
 
     def linear_point(self):
         """Stop when the loop is off its linear point (a failed op looks like one)."""
-        xn = self.session.value("v(xchan.xn)")
-        xp = self.session.value("v(xchan.xp)")
+        xn = self.session.value("v(xn)")
+        xp = self.session.value("v(xp)")
         out = self.session.value("v(out)")
         vcm = self.session.value("v(vcm)")
         # the same window as bench/measure/linear_check.ctl, with vcm at 0.45 of the supply set
