@@ -18,11 +18,14 @@ setup:
 	@command -v $(SIGNOFF) >/dev/null || { echo "error: the signoff command is not installed"; exit 1; }
 	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest
 
-# generated netlists, typed out by their committed scripts
+# generated netlists, typed out by their committed scripts; the macro's LVS schematic is the
+# top without its estimated wire loads (the cw lines), which the layout draws
 netlists:
 	$(PYTHON) circuit/ember_ota_gen.py
 	$(PYTHON) circuit/ember_dac_gen.py
 	$(PYTHON) circuit/ember_cmref_gen.py
+	@mkdir -p build/netlists
+	sed -e '/^cw/d' -e 's#^\.include #.include ../../circuit/#' circuit/ember_chan.spice > build/netlists/ember_chan.spice
 
 # drawn core: one Magic script a leaf, then ember_core, each run in build/layout; GDS goes to build/gds
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -169,3 +172,9 @@ lef: layout-chan
 	@(cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/ember_chan_lef.tcl </dev/null \
 	  > ember_chan_lef.log 2>&1) || { tail -20 build/layout/ember_chan_lef.log; exit 1; }
 	@test -s build/lef/ember_chan.lef || { tail -20 build/layout/ember_chan_lef.log; echo "error: no LEF for ember_chan"; exit 1; }
+
+# wire loads of the macro's own nets (ib, vbn, vcm) for circuit/ember_chan.spice, and the
+# coupling of the bias wiring onto xp and xn, from the extracted macro and its leaves
+.PHONY: wire-loads
+wire-loads: netlists layout
+	$(PYTHON) layout/top_wire_loads.py

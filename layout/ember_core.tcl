@@ -6,71 +6,6 @@ snap internal
 
 source [file join [file dirname [info script]] draw.tcl]
 
-# Wires and vias
-# Vertical runs are m2 and horizontal tracks m3 (m4 only off the array's top plates), so
-# a run crosses a track without touching it and every join is a via.
-proc hwire {layer y x1 x2 {width 0.8}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
-}
-proc vwire {layer x y1 y2 {width 0.8}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
-}
-proc via12 {x y} {
-    rect m1 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
-    rect m2 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
-    rect via1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-}
-proc via23 {x y} {
-    rect m2 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
-    rect m3 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
-    rect via2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-}
-proc via34 {x y} {
-    rect m3 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
-    rect m4 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
-    rect via3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-}
-
-# Leaves and their ports
-# A leaf's ports are read from its own .mag (rlabel lines, 0.005 um units), so the wiring
-# follows a leaf when its script moves a pin.
-proc read_ports {cell} {
-    set file [open $cell.mag]
-    set ports [dict create]
-    set width 0
-    set height 0
-    foreach line [split [read $file] "\n"] {
-        if {[regexp {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \S+ (\S+)$} $line -> layer x1 y1 x2 y2 name]} {
-            dict set ports $name [list $layer [expr {$x1 * 0.005}] [expr {$y1 * 0.005}] \
-                [expr {$x2 * 0.005}] [expr {$y2 * 0.005}]]
-        }
-    }
-    close $file
-    return $ports
-}
-
-proc place {cell instance x y {orientation ""}} {
-    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-    if {$orientation eq ""} { getcell $cell } else { getcell $cell $orientation }
-    identify $instance
-    set bbox [box values]
-    set ::leaf($instance) [list $cell $x $y $orientation \
-        [expr {([lindex $bbox 3] - [lindex $bbox 1]) * 0.005}]]
-    set ::ports($instance) [read_ports $cell]
-}
-
-# Centre of a leaf's port in core coordinates, with its layer
-proc pin {instance name} {
-    lassign $::leaf($instance) cell x y orientation height
-    lassign [dict get $::ports($instance) $name] layer x1 y1 x2 y2
-    set cx [expr {$x + ($x1 + $x2) / 2.0}]
-    set cy [expr {($y1 + $y2) / 2.0}]
-    if {$orientation eq "v"} { set cy [expr {$height - $cy}] }
-    return [list [expr {$cx}] [expr {$y + $cy}] $layer]
-}
-
 # An m2 pin on a leaf's side: out by the stub length, then an m2 run to the track at track_y.
 # Of two pins on one side, the higher takes the longer stub, so that neither run crosses the
 # other's stub.
@@ -227,11 +162,6 @@ hwire m3 $vss_y [expr {$ota_right + 3.0}] $spine_vss 1.2
 # Ports, in the schematic's order
 # The electrode and coarse-trim pins are the array's own at its bottom edge, repainted here
 # so that the labels sit in this cell.
-proc leaf_port {instance name} {
-    lassign [dict get $::ports($instance) $name] layer x1 y1 x2 y2
-    lassign $::leaf($instance) cell x y
-    list $layer [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]
-}
 port_label vdd metal1 1 [expr {$spine_vdd - 0.5}] [expr {$vdd_y - 0.3}] [expr {$spine_vdd + 0.3}] [expr {$vdd_y + 0.3}]
 port_label vss metal3 2 [expr {$spine_vss - 1.0}] -3.0 [expr {$spine_vss + 1.0}] -2.0
 foreach {name index} {inp 3 inn 4} {

@@ -1,0 +1,3 @@
+.subckt ember_dac vss ib vbn
+C0 ib vss three
+.ends
