@@ -14,6 +14,12 @@ xload ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 
 xcm vddc 0 vbn vcm ember_cmref
 cload vcm 0 200f
 
+* Divider current, from a second copy with its follower off
+* The extracted cell renames its devices, so no device current is read. With vbn on vss the
+* copy's tail is off, and its supply current is its divider's alone.
+vsupdiv vdd vddd 0
+xdiv vddd 0 0 0 ember_cmref
+
 * Divider thermal noise
 * ngspice turns the body of res_xhigh_po into a behavioural resistor, which makes no noise. We inject
 * the missing 4kT/Rth at the tap from a dummy resistor through a unity current mirror; rdn is set to
@@ -25,8 +31,8 @@ fdn 0 xcm.vref vdn 1
 .include circuit/ember_dac.spice
 .include circuit/ember_cmref.spice
 
-.save v(vdd) v(vcm) v(vbn) v(xcm.vref) v(xcm.tail) v(xcm.dl) i(vsup) @r.xcm.xr10.rend1[i]
-+ v(xcm.rt1) v(xcm.rt5) v(xcm.rt10) v(xcm.rb1) v(xcm.rb4) v(xcm.rb8) onoise_spectrum
+.save v(vdd) v(vcm) v(vbn) v(xcm.vref) v(xcm.tail) v(xcm.dl) i(vsup) i(vsupdiv)
++ v(xdiv.vref) v(xdiv.rt1) v(xdiv.rb8) v(xcm.rt1) v(xcm.rt5) v(xcm.rt10) v(xcm.rb1) v(xcm.rb4) v(xcm.rb8) onoise_spectrum onoise_total
 
 .control
 let vcm_v = 0
@@ -44,11 +50,16 @@ let step = 0
 op
 let vsupply = v(vdd)
 let vcm_v = v(vcm)
-let idiv = @r.xcm.xr10.rend1[i]
+let idiv = i(vsupdiv)
 let ifollow = i(vsup) - idiv
 let vtap = v(xcm.vref)
 print v(xcm.rt1) v(xcm.rt5) v(xcm.rt10) v(xcm.vref) v(xcm.rb1) v(xcm.rb4) v(xcm.rb8) v(xcm.tail) v(xcm.dl)
+print v(xdiv.rt1) v(xdiv.vref) v(xdiv.rb8)
 if v(xcm.rt1) > vsupply or v(xcm.rb8) < 0 or v(xcm.rt1) < v(xcm.rt10) or v(xcm.rb1) < v(xcm.rb8)
+  echo "error: divider operating point absurd"
+  quit 1
+end
+if v(xdiv.rt1) > vsupply or v(xdiv.rb8) < 0 or v(xdiv.rt1) < v(xdiv.vref) or v(xdiv.vref) < v(xdiv.rb8)
   echo "error: divider operating point absurd"
   quit 1
 end
@@ -56,7 +67,7 @@ if idiv < 30n or idiv > 150n
   echo "error: divider current off its point"
   quit 1
 end
-if abs(v(xcm.vref) - 0.45 * vsupply) > 0.02
+if abs(v(xcm.vref) - 0.45 * vsupply) > 0.02 or abs(v(xdiv.vref) - 0.45 * vsupply) > 0.02
   echo "error: divider tap off 0.45 vdd"
   quit 1
 end
