@@ -69,7 +69,7 @@ characterise: setup netlists layout
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup netlists layout model
+signoff: setup netlists layout lef model
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
