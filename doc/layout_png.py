@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Picture of the drawn core from its GDS, for the README: doc/plots/core_layout.png.
+"""Pictures of the drawn core and of the macro from their GDS, for the README:
+doc/plots/core_layout.png and doc/plots/chan_layout.png.
 
 Run with the klayout module (make layout-png, which uses $PYTHON_EXE) after make layout.
 """
@@ -10,8 +11,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
-GDS = ROOT / "build/gds/ember_core.gds"
-PNG = ROOT / "doc/plots/core_layout.png"
+PICTURES = [("ember_core", "core"), ("ember_chan", "chan")]
 
 # sky130 drawing layers shown, bottom up: n-well, diffusion, poly, metals, MIM
 # (layer, datatype), colour, name, KLayout dither pattern (0 solid, 2 and up stipples)
@@ -54,13 +54,14 @@ def save_picture(gds, png, top_name, pixels):
 
 
 def main():
-    box = save_picture(GDS, PNG, "ember_core", 900)
-    if box is None:
-        print("run make layout first")
-        return 1
-    print(f"core_width_um = {box.width():.1f}")
-    print(f"core_height_um = {box.height():.1f}")
-    print(f"core_area_um2 = {box.width() * box.height():.0f}")
+    for cell, short in PICTURES:
+        box = save_picture(ROOT / f"build/gds/{cell}.gds", ROOT / f"doc/plots/{short}_layout.png", cell, 900)
+        if box is None:
+            print("run make layout first")
+            return 1
+        print(f"{short}_width_um = {box.width():.1f}")
+        print(f"{short}_height_um = {box.height():.1f}")
+        print(f"{short}_area_um2 = {box.width() * box.height():.0f}")
     return 0
 
 
