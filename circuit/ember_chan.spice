@@ -15,8 +15,11 @@ xcmref vdd vss vbn vcm ember_cmref
 * the core
 xcore vdd vss inp inn xp xn out vcm ib settle c0 c1 wellp welln ember_core
 
-* estimated wire loads of the nets that join the core to the DAC and the reference
-cwvcm vcm vss 23f
-cwib ib vss 10f
-cwvbn vbn vss 10f
+* Wire loads of the top's own nets, for decks that run the extracted leaves under this top
+* Each is the net's capacitance in Magic's extraction of the drawn macro less what the
+* leaves' own extractions hold on it, as make wire-loads prints it (layout/top_wire_loads.py).
+* The macro's LVS drops these lines (make netlists), because the layout draws the wires.
+cwib ib vss 8.67f
+cwvbn vbn vss 12.09f
+cwvcm vcm vss 7.86f
 .ends ember_chan
