@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """The model bench: block runs on the extracted core give the model's parameters, then the
-model and the transistors are compared on f_H, and the model gives gain, noise and THD."""
+model and the transistors are compared on f_H and f_low, and the model gives gain, noise, THD
+and the output's move on a step of the coarse setting."""
 import argparse
 import importlib.util
 import json
@@ -29,6 +30,7 @@ SETTINGS = [(1, 0), (1, 5), (1, 10), (1, 15), (0, 5), (3, 5)]
 DAC_CODES = (0, 1, 2, 4, 8)
 PSEUDO_STEPS = (0.01, 0.02, 0.03, 0.05, 0.07, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5)
 PSEUDO_VOLTS = sorted([-step for step in PSEUDO_STEPS] + [0.0] + list(PSEUDO_STEPS))
+PSEUDO_SWEEP_STEP = 0.01
 LARGE_VID = 0.1
 # Capacitances are read near f_H: at ff_hot an open CL switch leaks enough that its unit
 # counts more at 10 Hz than at the upper corner.
@@ -85,8 +87,10 @@ def metered_top():
     return top
 
 
-def channel_deck(workdir, header, netlist):
-    deck = workdir / "model_chan.sp"
+def channel_deck(workdir, header, netlist, start=None, name="model_chan.sp"):
+    """The channel with its tester. With start (every node's level at the nominal setting),
+    Newton starts each op from that point."""
+    deck = workdir / name
     deck.write_text("\n".join([
         "EMBER-SCALP model bench, channel on the extracted core",
         f".include {header}",
@@ -96,23 +100,38 @@ def channel_deck(workdir, header, netlist):
         trim_bench.SOURCES,
         "* current into vcm for the reference's output resistance",
         "iprobe 0 vcm dc 0 ac 0",
+        *(["* Newton starts from the channel's own operating point at the nominal setting",
+           nodeset_lines(start)] if start else []),
         ".end", ""]))
     return deck
 
 
-def core_deck(workdir, header, netlist, vdd, name="model_core.sp", extra=()):
-    """Every node of the core held by a source, the OTA biased by an ideal current. The block
-    runs use it as it is; the noise run adds the lines in extra."""
+def channel_point(deck, log, vdd, temp):
+    """The channel's operating point at the nominal setting, every node, from its own process."""
+    session = Ngspice(deck, log)
+    try:
+        channel = Channel(session, vdd, temp)
+        channel.set_bench_current(BENCH_A)
+        channel.write_coarse(NOMINAL_COARSE)
+        channel.write_code(NOMINAL_CODE)
+        channel.solve_operating_point()
+        lines = session.command("print all")
+    finally:
+        session.close()
+    return lines
+
+
+def core_deck(workdir, header, netlist, vdd, start, name="model_core.sp", extra=()):
+    """Every pin of the core held by a source, the OTA biased by an ideal current. The block
+    runs use it as it is; the noise run adds the lines in extra. start holds a voltage for every
+    free node, from the channel's own operating point (channel_start)."""
     vcm = 0.45 * vdd
     deck = workdir / name
     deck.write_text("\n".join([
         "EMBER-SCALP model bench, blocks of the extracted core",
         f".include {header}",
         f".include {netlist}",
-        "* At ss_cold, nominal current, Newton and gmin stepping ran out of their 1000 iterations",
-        "* and ngspice fell back on a transient op that left the cascode bias 0.7 V off its DC point;",
-        "* 5000 iterations solve it by gmin stepping.",
-        ".options abstol=1e-17 itl1=5000 gminsteps=100",
+        ".options abstol=1e-17 itl1=1000",
         "",
         f"vsupply vdd 0 dc {vdd}",
         f"vcmsrc vcm 0 dc {vcm}",
@@ -128,16 +147,27 @@ def core_deck(workdir, header, netlist, vdd, name="model_core.sp", extra=()):
         *extra,
         "xcore vdd 0 inp inn xp xn out vcm ib settle c0 c1 wellp welln ember_core",
         "xwells wellp welln 0 ember_wells",
-        f".nodeset v(wellp)={vcm} v(welln)={vcm}",
+        "",
+        "* Newton starts from the channel's own operating point at the same corner",
+        nodeset_lines(start),
         ".end", ""]))
     return deck
 
 
-def noise_deck(workdir, header, netlist, vdd):
+def nodeset_lines(start):
+    if not start:
+        raise BenchError("no operating point to start the core deck from")
+    items = [f"v({node})={value:.10g}" for node, value in start.items()]
+    lines = [".nodeset " + " ".join(items[:4])]
+    lines += ["+ " + " ".join(items[k:k + 4]) for k in range(4, len(items), 4)]
+    return "\n".join(lines)
+
+
+def noise_deck(workdir, header, netlist, vdd, start):
     """The core deck with out's current as a voltage, by a noiseless current-controlled source.
     It stays a deck of its own: the same source in the block runs' deck moved which of their
     points converge at ss_cold (design notes, model 7)."""
-    return core_deck(workdir, header, netlist, vdd, "model_noise.sp", ["hsense sense 0 vout 1"])
+    return core_deck(workdir, header, netlist, vdd, start, "model_noise.sp", ["hsense sense 0 vout 1"])
 
 
 def model_card(params):
@@ -154,6 +184,12 @@ def model_wrapper(params):
     return "\n".join(lines)
 
 
+# The fixture places ember_wells on the well pins. The model drives those pins as probes and
+# has no kit models, so its deck gets a cell without junctions.
+MODEL_WELLS = """.subckt ember_wells wellp welln vss
+.ends ember_wells"""
+
+
 def model_deck(workdir, osdi, params, vdd, temp, name="model_ac.sp", sources=None):
     deck = workdir / name
     deck.write_text("\n".join([
@@ -164,6 +200,7 @@ def model_deck(workdir, osdi, params, vdd, temp, name="model_ac.sp", sources=Non
         f".param vdd={vdd}",
         f".temp {temp}",
         model_wrapper(params),
+        MODEL_WELLS,
         f".include {ROOT / 'bench/chan_fixture.spice'}",
         sources or trim_bench.SOURCES,
         ".end", ""]))
@@ -197,69 +234,76 @@ def ac_point(session, hz):
 
 
 def set_dc(session, source, value):
-    """alter a DC source, remembering its value so that op can set it again after a reset."""
-    session.__dict__.setdefault("held", {})[source] = value
     session.command(f"alter {source} dc={value}")
 
 
 def set_ac(session, source, magnitude):
-    """alter a source's AC magnitude, remembering it likewise."""
-    session.__dict__.setdefault("ac_held", {})[source] = magnitude
     session.command(f"alter {source} acmag={magnitude}")
 
 
 def set_option(session, text):
-    session.__dict__.setdefault("options", []).append(text)
     session.command(f"option {text}")
-
-
-class Session(Ngspice):
-    """An ngspice process for the block runs that op can replace by a fresh one."""
-
-    def __init__(self, deck, log):
-        self.deck, self.log_path, self.restarts = deck, Path(log), 0
-        super().__init__(deck, log)
-
-    def restart(self, solver_options):
-        """A fresh process with every option and source value set so far, and solver_options."""
-        self.close()
-        self.restarts += 1
-        Ngspice.__init__(self, self.deck, self.log_path.with_suffix(f".restart{self.restarts}.log"))
-        for text in getattr(self, "options", []) + list(solver_options):
-            self.command(f"option {text}")
-        for source, value in getattr(self, "held", {}).items():
-            self.command(f"alter {source} dc={value}")
-        for source, magnitude in getattr(self, "ac_held", {}).items():
-            self.command(f"alter {source} acmag={magnitude}")
-
-
-# Solver settings for a fresh process, tried in turn when op falls back on the transient op
-FRESH_SOLVERS = ((), ("klu",), ("gminsteps=1000",))
 
 
 def op(session):
     """A Newton operating point. When Newton, gmin stepping and source stepping all fail,
-    ngspice falls back on its transient op, whose point is not kept: at ss_cold it left the
-    cascode bias 0.7 V off its DC level and the output current of opposite sign. Which points
-    converge there depends on the start (the last solution) and on the solver: the core at
-    vxp = vcm + 100 mV failed after the CL switches had moved, and in a fresh process with the
-    same values it failed with Sparse and converged with KLU. So on a fallback, a fresh process
-    takes over with every option and source value set since, trying each of FRESH_SOLVERS."""
+    ngspice falls back on its transient op, which is no DC solution: at ss_cold it left the
+    cascode bias 0.7 V off its DC level. The decks start Newton from the channel's own point
+    (channel_start), so a fallback is an error."""
     lines = session.command("op")
-    if not any("Transient op" in line for line in lines):
-        return
-    for solver in FRESH_SOLVERS:
-        if not isinstance(session, Session):
-            break
-        session.restart(solver)
-        lines = session.command("op")
-        if not any("Transient op" in line for line in lines):
-            return
-    raise BenchError("operating point of the core failed")
+    if any("Transient op" in line for line in lines):
+        raise BenchError("an operating point failed (ngspice fell back on its transient op)")
+
+
+CORE_NODE = re.compile(r"^xchan\.(xcore\.[a-z0-9_]+|ib|wellp|welln) = (\S+)$", re.IGNORECASE)
+
+
+NODE_LEVEL = re.compile(r"^([a-z][a-z0-9_.]*) = (\S+)$", re.IGNORECASE)
+
+
+def node_levels(lines):
+    """Every node's level from `print all` after an op; branch currents and device-internal
+    nodes (names with #) are left out."""
+    levels = {}
+    for line in lines:
+        match = NODE_LEVEL.match(line.strip())
+        if match:
+            try:
+                levels[match.group(1)] = float(match.group(2))
+            except ValueError as error:
+                raise BenchError(f"garbled node voltage: {line.strip()!r}") from error
+    for pin in ("xp", "xn", "out", "vcm"):
+        if pin not in levels:
+            raise BenchError(f"the channel's operating point lacks {pin}")
+    return levels
+
+
+def channel_start(lines):
+    """The channel's node voltages as names of the core deck, from `print all` after its op:
+    every node inside the core, the bias input ib, and the two wells."""
+    start = {}
+    for line in lines:
+        match = CORE_NODE.match(line.strip())
+        if match:
+            try:
+                start[match.group(1)] = float(match.group(2))
+            except ValueError as error:
+                raise BenchError(f"garbled node voltage: {line.strip()!r}") from error
+    for line in lines:
+        fields = line.split()
+        if len(fields) == 3 and fields[0] in ("wellp", "welln") and fields[1] == "=":
+            start[fields[0]] = float(fields[2])
+    missing = {"ib", "wellp", "welln"} - set(start)
+    if missing or not any(name.startswith("xcore.") for name in start):
+        raise BenchError(f"the channel's operating point lacks {sorted(missing) or 'the core'}")
+    if not all(math.isfinite(value) for value in start.values()):
+        raise BenchError("the channel's operating point is not finite")
+    return start
 
 
 def channel_runs(deck, log, vdd, temp):
-    """DAC weights, bench-current input, vcm, f_H at every setting and noise at the nominal one."""
+    """DAC weights, bench-current input, vcm, f_H at every setting, and f_low and noise at the
+    nominal one."""
     session = Ngspice(deck, log)
     found = {"dac": {}, "fh": {}}
     try:
@@ -295,10 +339,19 @@ def channel_runs(deck, log, vdd, temp):
             found["fh"][(coarse, code)] = channel.sweep_fh()
         channel.write_coarse(NOMINAL_COARSE)
         channel.write_code(NOMINAL_CODE)
+        found["f_low"] = band_low(session, channel)
         found["noise_uvrms"] = channel.noise_uvrms(*NOISE_BAND)
     finally:
         session.close()
     return found
+
+
+def band_low(session, channel):
+    """The lower -3 dB corner of a sweep from 1 uHz, as the channel's ac bench sweeps."""
+    channel.solve_operating_point()
+    channel.analyse("ac dec 20 1u 10k")
+    rows = parse_table(session.command("print vdb(out)"), 2)
+    return fit.band_corners([row[0] for row in rows], [row[1] for row in rows], 20.0)[1]
 
 
 def switch_plates(netlist):
@@ -314,15 +367,30 @@ def switch_plates(netlist):
     return plates["c0"] + plates["c1"]
 
 
-def core_runs(deck, log, vdd, temp, plates):
+def core_runs(deck, log, vdd, temp, plates, pins):
     vcm = 0.45 * vdd
     w = 2 * math.pi * CAP_HZ
-    session = Session(deck, log)
-    session.held = {"iib": ideal_dac(NOMINAL_CODE), "vxp": vcm, "vout": vcm, "vc0": vdd, "vc1": 0.0,
-                    "vsettle": 0.0}
+    session = Ngspice(deck, log)
     found = {}
     try:
         set_option(session, f"temp={temp}")
+
+        # The feedback pseudoresistor's conductance where it rests in the channel. Its well
+        # leaks to the substrate through both halves, and xn has no other path, so in the
+        # channel it rests tens of millivolts off 0 V (-75 mV at ss_cold), where it conducts
+        # well below its slope at 0 V. The pins are held at the channel's own levels, and the
+        # conductance is read from a 1 uHz AC point, because a DC step's currents lie near
+        # abstol at the cold corners.
+        for source, pin in (("vxp", "xp"), ("vxn", "xn"), ("vout", "out"), ("vcmsrc", "vcm")):
+            set_dc(session, source, pins[pin])
+        op(session)
+        set_ac(session, "vout", 1)
+        ac_point(session, 1e-6)
+        found["g_rest"] = session.value("real(i(vxn))")
+        found["rest"] = pins["xn"] - pins["out"]
+        set_ac(session, "vout", 0)
+        for source in ("vxp", "vxn", "vout", "vcmsrc"):
+            set_dc(session, source, vcm)
 
         # Gm at the DAC's two ends and at the nominal code
         for label, current in (("i1", ideal_dac(0)), ("i2", ideal_dac(15)), ("nominal", ideal_dac(NOMINAL_CODE))):
@@ -350,8 +418,15 @@ def core_runs(deck, log, vdd, temp, plates):
             op(session)
             ac_point(session, CAP_HZ)
             c_out[coarse] = -session.value("imag(i(vout))") / w
+            # each plate's voltage over out's: open (c = 0) it is Cu over Cu, Cp and the open
+            # switch's conductance; closed (c = 3) it is j w Cu R_on
+            ratios = [(session.value(f"real(v(xcore.{plate}))"), session.value(f"imag(v(xcore.{plate}))"))
+                      for plate in plates]
             if coarse == 0:
-                found["plate_ratio"] = [session.value(f"mag(v(xcore.{plate}))") for plate in plates]
+                found["plate_ratio"] = [math.hypot(*ratio) for ratio in ratios]
+                found["plate_open"] = ratios
+            if coarse == 3:
+                found["plate_closed"] = [math.hypot(*ratio) for ratio in ratios]
         found["c_out"] = c_out
         set_dc(session, "vc0", vdd)
         set_dc(session, "vc1", 0.0)
@@ -432,7 +507,7 @@ def pseudo_deck(workdir, header, netlist, vdd):
         f"voff off 0 dc {vdd}",
         f"vcmsrc c 0 dc {vcm}",
         f"va a 0 dc {vcm}",
-        f"vb b 0 dc {vcm}",
+        f"vb b 0 dc {vcm} ac 0",
         "xpseudo a b well off 0 ember_pseudo",
         "xwells well c 0 ember_wells",
         f".nodeset v(well)={vcm}",
@@ -441,20 +516,26 @@ def pseudo_deck(workdir, header, netlist, vdd):
 
 
 def pseudo_runs(deck, log, vdd, temp):
+    """The I-V, swept out from 0 V to each side by a DC sweep in 10 mV steps, so that every
+    point starts from its converged neighbour. Single ops far from 0 V start from nothing, and
+    at -0.45 V at tt, 1.98 V, 0 C one found no point by Newton, gmin or source stepping."""
     vcm = 0.45 * vdd
-    session = Session(deck, log)
-    session.held = {"vb": vcm}
-    volts, amps = [], []
+    session = Ngspice(deck, log)
+    found = {}
     try:
         set_option(session, f"temp={temp}")
-        for volt in PSEUDO_VOLTS:
-            set_dc(session, "vb", vcm - volt)
-            op(session)
-            volts.append(volt)
-            amps.append(-session.value("i(va)"))
+        for sign in (1, -1):
+            lines = session.command(f"dc vb {vcm} {vcm - sign * PSEUDO_STEPS[-1]:.6f} {-sign * PSEUDO_SWEEP_STEP}")
+            if any("Transient op" in line for line in lines):
+                raise BenchError("the pseudoresistor sweep ran on a failed operating point")
+            for vb, current in parse_table(session.command("print i(va)"), 2):
+                found[round(vcm - vb, 6)] = -current
     finally:
         session.close()
-    return volts, amps
+    missing = [volt for volt in PSEUDO_VOLTS if round(volt, 6) not in found]
+    if missing:
+        raise BenchError(f"the pseudoresistor sweep lacks {missing} V")
+    return list(PSEUDO_VOLTS), [found[round(volt, 6)] for volt in PSEUDO_VOLTS]
 
 
 def noise_runs(deck, log, temp):
@@ -462,7 +543,7 @@ def noise_runs(deck, log, temp):
     over its Gm from xp. A first deck closed the OTA in unity feedback through an inductor, and at
     ss_cold its op had no Newton solution with any solver and its transient op latched out at
     15 mV; with out held the loop cannot latch."""
-    session = Session(deck, log)
+    session = Ngspice(deck, log)
     try:
         set_option(session, f"temp={temp}")
         set_ac(session, "vxp", 1)
@@ -504,11 +585,13 @@ def parameters(chan, core, noise, vdd, temp):
     i_max = fit.short_circuit_current(core["isc_high"], core["isc_low"])
     params["imax_ratio"] = i_max / core["current_nominal"]
 
-    # pseudoresistor, with the offset at 0 V (the well's leakage) taken off
+    # pseudoresistor: the shape of its I-V with the offset at 0 V (the well's leakage) taken
+    # off, and its conductance at 0 V held to the one where it rests in the channel
     volts, amps = core["pseudo"]
     offset = amps[volts.index(0.0)]
-    g0 = fit.conductance_at_zero(volts, amps, PSEUDO_STEPS[0])
-    pseudo = fit.fit_pseudo(volts, [a - offset for a in amps], temp, g0)
+    if not core["g_rest"] > 0:
+        raise BenchError(f"the pseudoresistor's conductance at rest is not positive ({core['g_rest']:.3g} S)")
+    pseudo = fit.fit_pseudo(volts, [a - offset for a in amps], temp, core["g_rest"])
     params["pr_if"], params["pr_nf"] = pseudo["i_f"], pseudo["n_f"]
     params["pr_ir"], params["pr_nr"] = pseudo["i_r"], pseudo["n_r"]
     g_pseudo = 1 / fit.pseudo_resistance(pseudo["i_f"], pseudo["n_f"], pseudo["i_r"], pseudo["n_r"], ut)
@@ -538,12 +621,14 @@ def parameters(chan, core, noise, vdd, temp):
     c_unit = 3 * step / sum(ratios)
     c_off = c_unit * (1 - sum(ratios) / 3)
     params["cl_unit"] = c_unit
-    params["cl_off"] = c_off
+    params["cl_plate"] = c_off * c_unit / (c_unit - c_off)
     params["cl_fixed"] = c_out[0] - cf - 3 * c_off
     for coarse in (1, 2):
         predicted = params["cl_fixed"] + coarse * c_unit + (3 - coarse) * c_off + cf
         if abs(predicted / c_out[coarse] - 1) > 0.005:
             raise BenchError(f"CL at c = {coarse} is off the straight line: {c_out}")
+    params["r_switch"], params["g_open"] = fit.switch_conductances(core["plate_closed"], core["plate_open"],
+                                                                  c_unit, 2 * math.pi * CAP_HZ)
 
     # settle switch, reference, noise
     g_on = core["g_settle_total"] - g_pseudo
@@ -559,7 +644,7 @@ def parameters(chan, core, noise, vdd, temp):
     params["noise_gm"] = gm_nominal
     params["noise_flicker"] = noise_fit["flicker"]
 
-    extra = {"pseudo_worst_rel": pseudo["worst_rel"], "pseudo_offset_a": offset,
+    extra = {"pseudo_worst_rel": pseudo["worst_rel"], "pseudo_offset_a": offset, "pseudo_rest_v": core["rest"],
              "r_pseudo_ohm": 1 / g_pseudo, "noise_worst_rel": noise_fit["worst_rel"],
              "gm_nominal": gm_nominal, "i_max": i_max, "c_out": c_out, "plate_ratio": ratios}
     return params, extra
@@ -603,6 +688,59 @@ def tran_sources(vpp=TONE_VPP):
         "ven en 0 dc {0.45*vdd}", ""])
 
 
+STEP_COARSE_AT = 5e-3
+STEP_COARSE_FOR = 15e-3
+
+
+def step_sources(vdd):
+    """Code 5 with the coarse setting stepped from 1 to 0 (c0 falling) at STEP_COARSE_AT."""
+    edge = STEP_COARSE_AT
+    return "\n".join([
+        "* supply, bench current and pins; c0 steps the coarse setting from 1 to 0",
+        f"vsupply vdd 0 dc {vdd}",
+        f"ibench vdd ibias dc {BENCH_A}",
+        f"vt0 t0 0 dc {vdd}", "vt1 t1 0 dc 0", f"vt2 t2 0 dc {vdd}", "vt3 t3 0 dc 0",
+        f"vc0 c0 0 dc {vdd} pwl(0 {vdd} {edge:.9g} {vdd} {edge + 1e-6:.9g} 0)",
+        "vc1 c1 0 dc 0", "vsettle settle 0 dc 0",
+        f"vep ep 0 dc {0.45 * vdd}", f"ven en 0 dc {0.45 * vdd}",
+        "rep ep inp 10k", "ren en inn 10k",
+        "xchan vdd 0 inp inn out ibias t0 t1 t2 t3 c0 c1 settle vcm xp xn wellp welln ember_chan",
+        "cload out 0 1p",
+        ".options abstol=1e-17 itl1=1000",
+        f".nodeset v(xp)={0.45 * vdd} v(xn)={0.45 * vdd} v(out)={0.45 * vdd} v(vcm)={0.45 * vdd}", ""])
+
+
+def step_deck(workdir, osdi, params, vdd, temp):
+    deck = workdir / "model_step.sp"
+    deck.write_text("\n".join([
+        "EMBER-SCALP model bench, a step of the coarse setting",
+        ".control",
+        f"pre_osdi {osdi}",
+        ".endc",
+        f".temp {temp}",
+        model_wrapper(params),
+        step_sources(vdd),
+        ".end", ""]))
+    return deck
+
+
+def coarse_step(deck, log):
+    """How far out moves on a step of the coarse setting: its largest excursion from the level
+    before the step, in the 15 ms after it."""
+    session = Ngspice(deck, log)
+    try:
+        op(session)
+        before = session.value("v(out)")
+        lines = session.command(f"tran 10u {STEP_COARSE_AT + STEP_COARSE_FOR:.9g} 0 10u")
+        if any("Transient op" in line for line in lines):
+            raise BenchError("the coarse step ran on a failed operating point")
+        low = session.value("vecmin(v(out))")
+        high = session.value("vecmax(v(out))")
+    finally:
+        session.close()
+    return max(abs(low - before), abs(high - before))
+
+
 def read_record(path):
     times, values = [], []
     for line in Path(path).read_text().splitlines():
@@ -620,7 +758,7 @@ def read_record(path):
 
 
 def record_time_constant(params, temp):
-    """The slowest time constant of the output's mean: Cf against the pseudoresistor at 0 V."""
+    """The slowest time constant of the output's mean: Cf against the pseudoresistor at rest."""
     ut = fit.thermal_voltage(temp)
     return fit.pseudo_resistance(params["pr_if"], params["pr_nf"], params["pr_ir"], params["pr_nr"], ut) \
         * params["cf"]
@@ -687,15 +825,22 @@ def corner_conditions():
 def transistor_side(workdir, vdd, temp):
     header, netlist = signoff_files()
     plates = switch_plates(netlist)
-    decks = (channel_deck(workdir, header, netlist), core_deck(workdir, header, netlist, vdd),
-             pseudo_deck(workdir, header, netlist, vdd), noise_deck(workdir, header, netlist, vdd))
+    lines = channel_point(channel_deck(workdir, header, netlist, name="model_start.sp"), workdir / "model_start.log",
+                          vdd, temp)
+    levels = node_levels(lines)
+    nodes = channel_start(lines)
+    pins = {pin: levels[pin] for pin in ("xp", "xn", "out", "vcm")}
     with ThreadPoolExecutor(max_workers=2) as pool:
-        chan_job = pool.submit(channel_runs, decks[0], workdir / "model_chan.log", vdd, temp)
+        chan_job = pool.submit(channel_runs, channel_deck(workdir, header, netlist, levels),
+                               workdir / "model_chan.log", vdd, temp)
 
         def blocks():
-            core = core_runs(decks[1], workdir / "model_core.log", vdd, temp, plates)
-            core["pseudo"] = pseudo_runs(decks[2], workdir / "model_pseudo.log", vdd, temp)
-            return core, noise_runs(decks[3], workdir / "model_noise.log", temp)
+            core = core_runs(core_deck(workdir, header, netlist, vdd, nodes), workdir / "model_core.log",
+                             vdd, temp, plates, pins)
+            core["pseudo"] = pseudo_runs(pseudo_deck(workdir, header, netlist, vdd), workdir / "model_pseudo.log",
+                                         vdd, temp)
+            noise = noise_runs(noise_deck(workdir, header, netlist, vdd, nodes), workdir / "model_noise.log", temp)
+            return core, noise
         block_job = pool.submit(blocks)
         chan = chan_job.result()
         core, noise = block_job.result()
@@ -706,7 +851,8 @@ def print_parameters(params, extra):
     for name, value in params.items():
         print(f"model parameter {name}: {value:.6g}")
     print(f"pseudoresistor fit: worst {100 * extra['pseudo_worst_rel']:.1f} % off, offset at 0 V "
-          f"{extra['pseudo_offset_a'] * 1e15:.2f} fA, R at 0 V {extra['r_pseudo_ohm'] / 1e12:.3g} Tohm")
+          f"{extra['pseudo_offset_a'] * 1e15:.2f} fA; in the channel it rests at {extra['pseudo_rest_v'] * 1e3:.1f} mV "
+          f"with R {extra['r_pseudo_ohm'] / 1e12:.3g} Tohm")
     print(f"noise fit: worst {100 * extra['noise_worst_rel']:.1f} % off")
 
 
@@ -731,9 +877,15 @@ def run(workdir, thd=True):
     print(f"chan_fh_span = {fit.span(chan_codes):.4f}")
     print(f"gain_db = {model['gain_db']:.3f}")
     print(f"f_low_hz = {model['f_low']:.5g}")
+    print(f"chan_f_low_hz = {chan['f_low']:.5g}")
+    f_low_error = fit.relative_pct(model["f_low"], chan["f_low"])
+    print(f"model f_low against the transistors': {f_low_error:+.2f} %")
+    print(f"f_low_err_pct = {abs(f_low_error):.3f}")
     print(f"f_high_hz = {model['f_high']:.3f}")
     print(f"noise_uvrms = {model['noise_uvrms']:.4f}")
     print(f"chan_noise_uvrms = {chan['noise_uvrms']:.4f}")
+    step = coarse_step(step_deck(workdir, osdi, params, vdd, temp), workdir / "model_step.log")
+    print(f"coarse_step_mv = {1e3 * step:.4f}")
     print(f"out_shift_mv = {1e3 * model['out_shift']:.3f}")
     print(f"chan_out_shift_mv = {1e3 * chan['out_shift']:.3f}")
     sys.stdout.flush()

@@ -13,6 +13,8 @@ module ember_chan_va(vdd, vss, inp, inn, out, ibias, t0, t1, t2, t3, c0, c1, set
         xp, xn, wellp, welln);
     inout vdd, vss, inp, inn, out, ibias, t0, t1, t2, t3, c0, c1, settle, vcm, xp, xn, wellp, welln;
     electrical vdd, vss, inp, inn, out, ibias, t0, t1, t2, t3, c0, c1, settle, vcm, xp, xn, wellp, welln;
+    // bottom plates of the three switched CL units, one on c0 and two on c1
+    electrical plate0, plate1, plate2;
 
     // bench current input, a diode-like node
     parameter real ib_ref = `EMBER_IB_REF from (0:inf);
@@ -42,7 +44,9 @@ module ember_chan_va(vdd, vss, inp, inn, out, ibias, t0, t1, t2, t3, c0, c1, set
     parameter real cp = `EMBER_CP from [0:inf);
     parameter real cl_fixed = `EMBER_CL_FIXED from [0:inf);
     parameter real cl_unit = `EMBER_CL_UNIT from [0:inf);
-    parameter real cl_off = `EMBER_CL_OFF from [0:inf);
+    parameter real cl_plate = `EMBER_CL_PLATE from [0:inf);
+    parameter real r_switch = `EMBER_R_SWITCH from (0:inf);
+    parameter real g_open = `EMBER_G_OPEN from (0:inf);
 
     // pseudoresistor, a to b (xn to out, xp to vcm)
     parameter real pr_if = `EMBER_PR_IF from [0:inf);
@@ -58,9 +62,9 @@ module ember_chan_va(vdd, vss, inp, inn, out, ibias, t0, t1, t2, t3, c0, c1, set
     parameter real noise_gm = `EMBER_NOISE_GM from (0:inf);
     parameter real noise_flicker = `EMBER_NOISE_FLICKER from [0:inf);
 
-    real vt, supply, half, i_bench, b0, b1, b2, b3, coarse, i_ota;
+    real vt, supply, half, i_bench, b0, b1, b2, b3, i_ota;
     real gm_per_i, gm, i_max, i_out, go, rest, high, low, clip;
-    real cl, g_settle, v_n, v_p, e_nf, e_nr, e_pf, e_pr;
+    real g_c0, g_c1, g_settle, v_n, v_p, e_nf, e_nr, e_pf, e_pr;
 
     analog function real level;
         input v, threshold;
@@ -106,15 +110,25 @@ module ember_chan_va(vdd, vss, inp, inn, out, ibias, t0, t1, t2, t3, c0, c1, set
         I(out, vss) <+ flicker_noise(gm * gm * noise_flicker, 1.0, "ota_flicker");
 
         // capacitors
-        coarse = level(V(c0, vss), half) + 2 * level(V(c1, vss), half);
-        cl = cl_fixed + coarse * cl_unit + (3 - coarse) * cl_off;
         I(inp, xp) <+ ddt(cin * V(inp, xp));
         I(inn, xn) <+ ddt(cin * V(inn, xn));
         I(xp, vcm) <+ ddt(cf * V(xp, vcm));
         I(xn, out) <+ ddt(cf * V(xn, out));
         I(xp, vss) <+ ddt(cp * V(xp, vss));
         I(xn, vss) <+ ddt(cp * V(xn, vss));
-        I(out, vss) <+ ddt(cl * V(out, vss));
+        I(out, vss) <+ ddt(cl_fixed * V(out, vss));
+
+        // switched CL units
+        // Each unit keeps its charge as the drawn one does: its capacitors never change, and
+        // its pin sets only the switch from the bottom plate to vss.
+        g_c0 = level(V(c0, vss), half) / r_switch + g_open;
+        g_c1 = level(V(c1, vss), half) / r_switch + g_open;
+        I(out, plate0) <+ ddt(cl_unit * V(out, plate0));
+        I(out, plate1) <+ ddt(cl_unit * V(out, plate1));
+        I(out, plate2) <+ ddt(cl_unit * V(out, plate2));
+        I(plate0, vss) <+ ddt(cl_plate * V(plate0, vss)) + g_c0 * V(plate0, vss);
+        I(plate1, vss) <+ ddt(cl_plate * V(plate1, vss)) + g_c1 * V(plate1, vss);
+        I(plate2, vss) <+ ddt(cl_plate * V(plate2, vss)) + g_c1 * V(plate2, vss);
 
         // pseudoresistors
         v_n = V(xn, out);

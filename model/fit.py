@@ -129,17 +129,6 @@ def pseudo_resistance(i_f, n_f, i_r, n_r, ut):
     return 1 / (i_f / (n_f * ut) + i_r / (n_r * ut))
 
 
-def conductance_at_zero(volts, amps, step):
-    """Central difference over the points at +step and -step."""
-    table = dict(zip((round(v, 9) for v in volts), amps))
-    if round(step, 9) not in table or round(-step, 9) not in table:
-        raise FitError(f"the sweep has no points at +-{step} V")
-    g0 = (table[round(step, 9)] - table[round(-step, 9)]) / (2 * step)
-    if not g0 > 0:
-        raise FitError(f"conductance at 0 V is not positive ({g0:.3g} S)")
-    return g0
-
-
 # OTA
 
 def gm_per_current(gm, current):
@@ -191,6 +180,25 @@ def swing_edge(volts, amps, middle):
             return abs(edge - middle)
         previous = k
     raise FitError("output current never falls to half inside the swing sweep")
+
+
+# Switched load units
+
+def switch_conductances(closed, opened, c_unit, w):
+    """On-resistance and open conductance of the CL switches, from each bottom plate's AC
+    voltage over out's: |v| = w Cu R_on with the switch closed, and v = Cu / (Cu + Cp - j g / w)
+    with it open, so g = w Cu Im(v) / |v|^2. Returns the mean R_on and the mean g."""
+    closed = _finite(closed, "closed plate ratios")
+    opened = [_finite(ratio, "open plate ratio") for ratio in opened]
+    if not closed or len(closed) != len(opened) or any(len(ratio) != 2 for ratio in opened):
+        raise FitError("plate ratios do not cover the same switches")
+    if not (c_unit > 0 and w > 0):
+        raise FitError("the unit capacitance and frequency must be positive")
+    r_on = [ratio / (w * c_unit) for ratio in closed]
+    g_open = [w * c_unit * im / (re * re + im * im) for re, im in opened]
+    if min(r_on) <= 0 or min(g_open) <= 0:
+        raise FitError(f"switch figures are not positive: R_on {r_on}, open conductance {g_open}")
+    return sum(r_on) / len(r_on), sum(g_open) / len(g_open)
 
 
 # Noise
@@ -281,6 +289,14 @@ def worst_difference_pct(model, transistors):
         if worst is None or abs(difference) > abs(worst[0]):
             worst = (difference, setting)
     return worst
+
+
+def relative_pct(model, reference):
+    """How far the model's figure lies from the reference, in percent (model high is positive)."""
+    model, reference = _finite((model, reference), "compared figures")
+    if not reference > 0:
+        raise FitError(f"reference {reference:.3g} is not positive")
+    return 100 * (model / reference - 1)
 
 
 def span(fh_by_code, low=0, high=15):

@@ -107,3 +107,46 @@ def test_record_time_constant_is_cf_times_the_pseudoresistor():
     assert bench.record_time_constant(doubled, 27.0) == pytest.approx(2 * r_zero * 4e-13, rel=1e-9)
     leakier = dict(params, pr_if=8e-16)
     assert bench.record_time_constant(leakier, 27.0) < bench.record_time_constant(params, 27.0)
+
+
+def print_all(name):
+    return (CASES / name).read_text().splitlines()
+
+
+def test_channel_start_names_the_core_deck_nodes():
+    start = bench.channel_start(print_all("model_channel_op_ok.txt"))
+    assert start == {"ib": pytest.approx(1.3340687625), "xcore.swn": pytest.approx(1.7999999997),
+                     "xcore.xota_tail": pytest.approx(1.1721804166), "xcore.xota_vbpc": pytest.approx(0.81259342411),
+                     "wellp": pytest.approx(0.80376047598), "welln": pytest.approx(0.80376604369)}
+
+
+def test_channel_start_refuses_a_garbled_or_missing_core():
+    with pytest.raises(bench.BenchError):
+        bench.channel_start(print_all("model_channel_op_garbled.txt"))
+    with pytest.raises(bench.BenchError):
+        bench.channel_start(print_all("model_channel_op_no_core.txt"))
+    with pytest.raises(bench.BenchError):
+        bench.channel_start([])
+
+
+def test_nodeset_lines_carry_every_node():
+    start = bench.channel_start(print_all("model_channel_op_ok.txt"))
+    text = bench.nodeset_lines(start)
+    lines = text.splitlines()
+    assert lines[0].startswith(".nodeset ")
+    assert all(line.startswith("+ ") for line in lines[1:])
+    assert "v(xcore.xota_tail)=1.172180417" in text
+    assert text.count("v(") == len(start)
+    with pytest.raises(bench.BenchError):
+        bench.nodeset_lines({})
+
+
+def test_node_levels_leave_branches_and_device_nodes_out():
+    levels = bench.node_levels(print_all("model_channel_op_ok.txt"))
+    assert levels["xchan.xcore.xota_tail"] == pytest.approx(1.1721804166)
+    assert levels["out"] == pytest.approx(0.81016726274)
+    assert not any("#" in name for name in levels)
+    with pytest.raises(bench.BenchError):
+        bench.node_levels(print_all("model_channel_op_garbled.txt"))
+    with pytest.raises(bench.BenchError):
+        bench.node_levels([line for line in print_all("model_channel_op_ok.txt") if not line.startswith("out ")])

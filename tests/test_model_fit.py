@@ -48,13 +48,36 @@ def test_pseudo_fit_follows_a_mirrored_curve():
 
 def test_pseudo_fit_holds_the_conductance_at_zero():
     amps = synthetic(**KNOWN)
-    g0 = fit.conductance_at_zero(VOLTS, amps, 0.01)
     exact = 1 / fit.pseudo_resistance(ut=UT, **KNOWN)
-    assert g0 == pytest.approx(exact, rel=0.005)
-    found = fit.fit_pseudo(VOLTS, amps, TEMP, g0)
-    fitted = 1 / fit.pseudo_resistance(found["i_f"], found["n_f"], found["i_r"], found["n_r"], UT)
-    assert fitted == pytest.approx(g0, rel=1e-6)
+    for g0 in (exact, 0.8 * exact):
+        found = fit.fit_pseudo(VOLTS, amps, TEMP, g0)
+        fitted = 1 / fit.pseudo_resistance(found["i_f"], found["n_f"], found["i_r"], found["n_r"], UT)
+        assert fitted == pytest.approx(g0, rel=1e-6)
+    found = fit.fit_pseudo(VOLTS, amps, TEMP, exact)
     assert found["i_f"] == pytest.approx(KNOWN["i_f"], rel=0.05)
+
+
+def test_pseudo_fit_about_its_rest_keeps_the_conductance_there():
+    # a curve leaking 20 % of its 0.1 V current rests off 0 V; shifted to that rest, the fit
+    # must hold the curve's own slope there, not the slope at 0 V
+    leak = 0.2 * fit.pseudo_current(0.1, ut=UT, **KNOWN)
+    low, high = -0.3, 0.3
+    for _ in range(80):
+        middle = 0.5 * (low + high)
+        if fit.pseudo_current(middle, ut=UT, **KNOWN) - leak > 0:
+            high = middle
+        else:
+            low = middle
+    rest = 0.5 * (low + high)
+    assert abs(rest) > 0.01
+    volts = VOLTS
+    amps = [fit.pseudo_current(rest + v, ut=UT, **KNOWN) - leak for v in volts]
+    slope = KNOWN["i_f"] / (KNOWN["n_f"] * UT) * math.exp(rest / (KNOWN["n_f"] * UT)) \
+        + KNOWN["i_r"] / (KNOWN["n_r"] * UT) * math.exp(-rest / (KNOWN["n_r"] * UT))
+    found = fit.fit_pseudo(volts, amps, TEMP, slope)
+    fitted = 1 / fit.pseudo_resistance(found["i_f"], found["n_f"], found["i_r"], found["n_r"], UT)
+    assert fitted == pytest.approx(slope, rel=1e-6)
+    assert abs(fitted * fit.pseudo_resistance(ut=UT, **KNOWN) - 1) > 0.1
 
 
 def test_pseudo_resistance_is_ut_over_the_slopes():
@@ -71,11 +94,6 @@ def test_pseudo_resistance_is_ut_over_the_slopes():
 def test_pseudo_fit_refuses_bad_sweeps(volts, amps):
     with pytest.raises(FitError):
         fit.fit_pseudo(volts, amps, TEMP)
-
-
-def test_conductance_needs_both_points():
-    with pytest.raises(FitError):
-        fit.conductance_at_zero([0.0, 0.01, 0.02], [0.0, 1e-16, 2e-16], 0.01)
 
 
 # OTA
@@ -262,3 +280,42 @@ def test_a_flat_record_settles_at_once():
 def test_settling_refuses_a_zero_bound():
     with pytest.raises(FitError):
         fit.settled_block([0.81] * 100, 10, 0.0, 3)
+
+
+# Model against the transistors
+
+def test_relative_difference_in_both_orders():
+    assert fit.relative_pct(0.11, 0.1) == pytest.approx(10.0)
+    assert fit.relative_pct(0.1, 0.11) == pytest.approx(-9.0909, rel=1e-4)
+    assert fit.relative_pct(2e-4, 1e-4) == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("model, reference", [(0.1, 0.0), (0.1, -0.1), (float("nan"), 0.1), (0.1, None)])
+def test_relative_difference_refuses_a_bad_reference(model, reference):
+    with pytest.raises((FitError, TypeError)):
+        fit.relative_pct(model, reference)
+
+
+# Switched load units
+
+def test_switch_conductances_of_known_plates():
+    w, c_unit, c_plate = 2 * math.pi * 150, 2e-12, 20e-15
+    closed = [w * c_unit * 5e3, w * c_unit * 7e3]
+    opened = []
+    for g in (1e-13, 3e-13):
+        ratio = c_unit / complex(c_unit + c_plate, -g / w)
+        opened.append((ratio.real, ratio.imag))
+    r_on, g_open = fit.switch_conductances(closed, opened, c_unit, w)
+    assert r_on == pytest.approx(6e3)
+    assert g_open == pytest.approx(2e-13)
+
+
+@pytest.mark.parametrize("closed, opened", [
+    ([1e-5], [(0.99, -1e-4)]),
+    ([1e-5, 2e-5], [(0.99, 1e-4)]),
+    ([], []),
+    ([float("nan")], [(0.99, 1e-4)]),
+])
+def test_switch_conductances_refuse_bad_plates(closed, opened):
+    with pytest.raises(FitError):
+        fit.switch_conductances(closed, opened, 2e-12, 942.0)
