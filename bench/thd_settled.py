@@ -8,8 +8,9 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
+# model/ goes ahead of trim/, since both hold a bench.py
 sys.path.insert(0, str(ROOT / "trim"))
+sys.path.insert(0, str(ROOT / "model"))
 import bench  # noqa: E402
 import crossings  # noqa: E402
 import fit  # noqa: E402

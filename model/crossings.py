@@ -45,8 +45,8 @@ def toml_value(value):
 def write_config(path, corners, title):
     """A configuration of kind models with the model bench alone and the given corners.
 
-    Library and cells come from signoff/ember.toml. A cell whose layout has not been built yet
-    is left as its schematic, and the run's own "Schematic of" line says so in the table.
+    Library and cells come from signoff/ember.toml; a drawn cell whose GDS is missing stops the
+    run, so that no crossing quietly simulates a schematic in its place.
     """
     channel = tomllib.loads((ROOT / "signoff/ember.toml").read_text())
     model = [bench for bench in channel.get("bench", []) if bench.get("name") == "model"]
@@ -58,8 +58,8 @@ def write_config(path, corners, title):
         lines += ["[[corner]]"] + [f"{key} = {toml_value(value)}" for key, value in corner.items()] + [""]
     lines += ["[library]"] + [f"{key} = {toml_value(value)}" for key, value in channel["library"].items()] + [""]
     for cell in channel.get("cell", []):
-        if "layout" in cell and not (ROOT / cell["layout"]).is_file():
-            continue
+        if cell.get("layout") and not (ROOT / cell["layout"]).is_file():
+            raise CrossingError(f"{cell['layout']} is missing: run make layout first")
         lines += ["[[cell]]"] + [f"{key} = {toml_value(value)}" for key, value in cell.items()] + [""]
     lines += ["[[bench]]"] + [f"{key} = {toml_value(value)}" for key, value in model[0].items()] + [""]
     path.parent.mkdir(parents=True, exist_ok=True)
