@@ -1,18 +1,8 @@
 # ember_dac: the bias DAC, drawn; run from build/layout (make layout-dac)
-#
-# Every series stack of 0.5/20 nfets is folded into horizontal strips of one common length,
-# five gates each: a 14-device unit as strips A, B and C (5 + 5 + 4), the diode's 39-segment
-# stack as eight strips (seven of 5, the last of 4). All strips lie in one block on five
-# common vertical poly bands (the gates, all on vbn), so every device has the same gate and the
-# same neighbours. The strips are ordered so that each bit's, the base's and the diode's sit
-# evenly about the block's centre: the two halves are mirror images, with the odd unit of bit 0
-# and the diode's fifth unit in a cluster on the centre line. A dummy strip, gates and ends on
-# vss, closes each end. Horizontal p-tap rows split the block into five groups, so no n-diffusion
-# is far from a tap (LU.2), and the poly bands are contacted in each group. The output switches,
-# the strap and the base's always-on switch sit to the left of the block.
-#
-# Metal: li joins neighbouring strip ends, metal1 takes strip ends to the buses, metal2 runs the
-# buses and pins. Nothing above metal2, which is kept for the macro's wiring.
+
+# Strips of five 0.5/20 gates on five shared poly bands (vbn), the units folded as 5 + 5 + 4 and
+# the diode's long stack as eight strips, ordered about the block's centre. Wiring stays on li,
+# metal1 and metal2, because metal3 and up belong to the macro.
 
 drc off
 snap internal
