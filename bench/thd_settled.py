@@ -94,16 +94,25 @@ def channel_record(deck, workdir, vdd, tau):
         session.command(f"wrdata {record} v(out)")
     finally:
         session.close()
-    times, values = bench.read_record(record)
+    return settled_figures(*bench.read_record(record), stop, period, before, points)
+
+
+def settled_figures(times, values, stop, period, before, points):
+    """THD and DC shift over THD_CYCLES whole cycles once the mean has stopped moving, with the
+    mean's drift over the last two blocks. A mean that has not stopped still gives the figures
+    over the last THD_CYCLES cycles, marked unsettled, so that the table shows how far off it is."""
     start = stop - bench.WINDOW_CYCLES * period
     means = fit.cycle_means(times, values, start, period, 20)
-    settled = fit.settled_block(means, bench.MEAN_BLOCK, bench.MEAN_BOUND_V, bench.MEAN_COUNT)
-    if settled is None or settled + bench.THD_CYCLES > len(means):
-        raise bench.BenchError(f"the channel's mean still moves after {stop:.2f} s")
-    first = start + settled * period
+    block = bench.MEAN_BLOCK
+    if len(means) < 2 * block:
+        raise bench.BenchError(f"the record holds {len(means)} cycles, under two blocks of {block}")
+    drift = (sum(means[-block:]) - sum(means[-2 * block:-block])) / block / (block * period)
+    settled = fit.settled_block(means, block, bench.MEAN_BOUND_V, bench.MEAN_COUNT)
+    is_settled = settled is not None and settled + bench.THD_CYCLES <= len(means)
+    first = start + (settled if is_settled else len(means) - bench.THD_CYCLES) * period
     samples = fit.resample(times, values, first, period, 256, bench.THD_CYCLES)
     return {"thd_pct": fit.thd_pct(samples, bench.THD_CYCLES), "shift_mv": 1e3 * (sum(samples) / len(samples) - before),
-            "settled_s": first, "record_s": stop, "points": points}
+            "settled": is_settled, "drift_mv_s": 1e3 * drift, "from_s": first, "record_s": stop, "points": points}
 
 
 def write_doc(rows, schematic):
@@ -118,9 +127,11 @@ def write_doc(rows, schematic):
         "model bench's THD record: a 50 mV DC step on the electrode of ``inp``, ``settle`` high for 1 ms",
         "after it, then 4 mVpp at 10 Hz, at code 5 and c = 1. The record runs at least six time",
         "constants Cf R(0), with R(0) from the model bench's fit at the same corner, and THD is taken",
-        "over 10 whole cycles once the mean of each cycle has stopped moving. The DC shift is that",
-        "mean less the output's level at the operating point before the step. The model's figures",
-        "come from the model bench run at the same corner.",
+        "over 10 whole cycles once the mean of each cycle has stopped moving, by the model bench's",
+        "own test. Where the mean is still moving at the end of the record, the figures are taken",
+        "over the last 10 cycles and the row says so, with the mean's drift over the last two",
+        "blocks of 10 cycles. The DC shift is the mean less the output's level at the operating",
+        "point before the step. The model's figures come from the model bench run at the same corner.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -128,15 +139,19 @@ def write_doc(rows, schematic):
         "   * - corner",
         "     - time constant (s)",
         "     - record (s), points",
+        "     - mean at the end of the record",
         "     - transistors: THD (%)",
         "     - transistors: DC shift (mV)",
         "     - model: THD (%)",
         "     - model: DC shift (mV)"]
     for corner, tau, chan, model in rows:
         if "error" in chan:
-            chan_cells = [f"failed: {chan['error']}", "-", "-"]
+            chan_cells = [f"failed: {chan['error']}", "-", "-", "-"]
         else:
-            chan_cells = [f"{chan['record_s']:.2f}, {chan['points']}", f"{chan['thd_pct']:.4f}", f"{chan['shift_mv']:.2f}"]
+            state = "settled" if chan["settled"] else "not settled"
+            chan_cells = [f"{chan['record_s']:.2f}, {chan['points']}",
+                          f"{state}, {chan['drift_mv_s']:.3f} mV/s from {chan['from_s']:.2f} s",
+                          f"{chan['thd_pct']:.4f}", f"{chan['shift_mv']:.2f}"]
         lines += [f"   * - {corner}", f"     - {tau:.3f}" if tau else "     - -"] + [f"     - {cell}" for cell in chan_cells]
         lines += [f"     - {model.get('thd_pct', '-')}", f"     - {model.get('thd_dc_shift_mv', '-')}"]
     DOC.write_text("\n".join(lines) + "\n")
@@ -164,6 +179,7 @@ def main():
         print(f"{corner}: transistors {chan}, model thd_pct {figures['thd_pct']}, "
               f"thd_dc_shift_mv {figures.get('thd_dc_shift_mv')}", flush=True)
         rows.append((corner, tau, chan, figures))
+        failed = failed or not chan["settled"]
     write_doc(rows, schematic)
     return 1 if failed else 0
 
