@@ -90,11 +90,22 @@ Pins
    * - ``settle``
      - input
      - high shorts both pseudoresistors
+   * - ``xp``, ``xn``
+     - probe
+     - the OTA's inputs; leave open
+   * - ``wellp``, ``welln``
+     - probe
+     - the pseudoresistors' middle wells, where a simulation places their junctions to the
+       substrate (``ember_wells``); leave open
    * - ``clk``, ``rst_n``, ``sdi``, ``le``, ``sdo``
      - register
      - serial write of the trim code (below); ``rst_n`` low puts c = 1, code 5 on the pins
 
 The channel's pins ``t3..t0``, ``c1``, ``c0`` are the register's ``trim[3:0]``, ``trim[5:4]``.
+On the macro, ``ibias`` and ``t0`` to ``t3`` leave at the top edge (met2), ``inp``, ``inn``
+(met3), ``c0`` and ``c1`` (met1) at the bottom, ``out`` (met4) and ``vss`` (met3, the full
+height) at the right, and ``vdd`` (met1), ``settle``, ``vcm``, ``xp``, ``xn``, ``wellp`` and
+``welln`` (met3) at the left.
 
 Serial write
 ------------
@@ -335,13 +346,13 @@ Electrode 10 kohm on each input, ``out`` loaded by 1 pF, bench current 50 nA. "d
      - 0.919
      - uA
      - ds ``power``; row ``supply_current`` at tt (at most 1.4)
-   * - Core area (``ember_core``, drawn)
+   * - Macro area (``ember_chan``, drawn)
      -
      -
      - 192,656
      -
      - um²
-     - ``signoff run signoff/ember_core.toml``; 443.5 x 434.4 um
+     - ``signoff run signoff/ember_chan.toml``; 443.5 x 434.4 um
 
 The lower corner's minimum is at ss_cold, where the pseudoresistor is 3300 Tohm; below about
 0.001 Hz the channel is in effect DC-coupled through Cin for minutes after a disturbance, which
@@ -385,11 +396,13 @@ carries more of the signal, it rises from 0.02 % at 0.1 mVpp to 0.44 % at 4 mVpp
 10 mVpp (1 Vpp at the output). The DC shift grows from under 0.1 mV at 0.1 mVpp to 62 mV at
 4 mVpp at both corners, and to 65 mV (tt) and 72 mV (ff_hot) at 10 mVpp.
 
-.. image:: plots/core_layout.png
+.. image:: plots/chan_layout.png
    :width: 400
 
-``ember_core`` as drawn, 443.5 x 434.4 um: the OTA above the capacitor array, the feedback
-networks between.
+``ember_chan`` as drawn, 443.5 x 434.4 um: the OTA above the capacitor array, the feedback
+networks between, the bias DAC and the common-mode reference in the top-right corner. The pins
+lie on the macro's edges (the table of pins gives each edge), and ``make lef`` writes the
+abstract for placing it.
 
 The Verilog-A model
 -------------------
@@ -477,11 +490,14 @@ stays open in the project's pending list as ``cin_cf_doubled``.
 What is not drawn
 -----------------
 
-- ``ember_dac`` and ``ember_cmref`` have no layout; they are simulated from their schematics
-  everywhere, with estimated wire loads only on the nets that join them to the core.
-- The wells of the pseudoresistors are modelled by ``ember_wells`` (their junctions to the
-  substrate), which Magic does not extract.
-- The trim register has a routed block from the flow (the picture above) but is not placed
-  beside the core; no top level joins the core, the DAC, the reference and the register.
-- Wire resistance inside the core is not extracted, and no density or antenna rule was run on
-  the core (DRC here is signoff's Magic run).
+The whole channel is one drawn macro, ``ember_chan``, 443.5 x 434.4 um (192,656 um², from
+``signoff run signoff/ember_chan.toml``), the outline of the drawn core with the DAC and the
+reference in its top-right corner. Left out of it are:
+
+- the wells' junctions to the substrate of the two pseudoresistors, which Magic does not extract;
+  every deck places them from the schematic ``ember_wells`` on the macro's ``wellp`` and
+  ``welln`` pins;
+- the trim register's placement: the register is a routed block of its own (the picture above),
+  to be placed beside the macro, whose trim pins it drives;
+- wire resistance, which is not extracted, and the density and antenna rules, which were not run
+  (DRC here is signoff's KLayout and Magic runs).

@@ -262,6 +262,43 @@ Layout
     four corners, against 0.28 Hz at worst without it. A first try at L = 0.5 um moved f_low only to 0.31 Hz, inside the
     limit, so it would not have been caught, and was dropped.
 
+The macro (``ember_chan``), with the DAC and the reference drawn
+------------------------------------------------------------------
+
+The corner was drawn to scale before the leaves' scripts (review finding W1). In the core's own
+coordinates, which the macro keeps, the free top-right corner runs from the OTA's right edge at
+x = 160 um to the vss spine at 438 um, and from the core's vss track at y = 296 um to its top
+vss rail at 426 um, about 276 x 128 um. ``ember_dac`` was given 140 x 125 um at (162, 299) and
+``ember_cmref`` 130 x 125 um at (305, 299), both wired on li, met1 and met2 only, so that the
+macro's own wiring can cross them on met3 and met4. The DAC's folded strips came to
+122.7 x 112.2 um and the reference to 129.0 x 110.0 um, so the macro keeps the core's outline,
+443.5 x 434.4 um (0.193 mm2).
+
+1. Reference: the divider strips' top heads had 264 met1 overlap errors (met1.5), because the
+   mcon column ran to 2.075 um of the 2.16 um head. The mcon now runs from 0.09 to 2.07 um at
+   both heads, as the kit's generator draws it.
+2. Reference: the top tail row's right end was left off the tail track, and LVS found the tail
+   net in two pieces. The track now runs to that column.
+3. Reference: ``blk_cmref`` read the divider current from a device parameter, which the
+   extraction renames (W5). It now takes the supply current of a second copy whose tail is off
+   (vbn and vcm on vss). With the device vector gone from ``.save``, the last noise run had
+   nothing to save and ngspice stopped with "no data saved for Noise analysis", so
+   ``onoise_total`` is saved too.
+4. Reference: Magic extracts a 0.35 um ``res_xhigh_po`` strip as ``res_xhigh_po_0p35`` with a
+   length of the drawn body plus 0.16 um, and netgen keeps that apart from the generic device.
+   The schematic now types each segment as two ``res_xhigh_po_0p35`` halves of 88 um, as drawn.
+5. Macro, first configuration: ``ember_wells`` was listed with no layout beside the macro, and
+   signoff judged the gain row "met on the schematic", which fails in a drawn-cell
+   configuration. The wells' junctions stay out of the list, and the deck places them from
+   their schematic, as ``ember_core``'s own configuration does.
+6. Macro, LVS: the schematic top carried the estimated wire loads of its own nets as plain
+   capacitors, and LVS refuses a schematic with ideal elements. ``make netlists`` writes the
+   macro's LVS schematic under ``build/netlists`` without those lines (the layout draws the
+   wires), and the decks keep the top with its loads, now read from the macro's extraction.
+7. Macro script: the leaves' port reader took every ``.mag`` in 0.005 um units, which holds
+   only under ``magscale 1 2``. A test cell without it put its pins at half their positions,
+   so the reader now takes the unit from the file.
+
 Verilog-A model (``ember_chan_va``)
 -----------------------------------
 
@@ -322,6 +359,55 @@ against the extracted core, with ember_wells, ember_dac and ember_cmref as schem
    signoff, ngspice had no source path for the fixture's ``.include bench/tester_pins.spice``.
    ``model/records.py`` now writes a start-up file with the model bench's settings and the
    project's root on the source path.
+
+9. Known start for the core deck. The block runs' deck held every pin of the core and let
+   Newton start from ngspice's own guess. At ss_cold some points failed Newton, gmin and source
+   stepping, and ngspice fell back on its transient op, whose point is no DC solution. The bench
+   then retried in fresh processes with Sparse, KLU and 1000 gmin steps (model 4, attempt 3),
+   which only relied on the solver's luck. Attempt 4, kept: the channel deck, which converges,
+   solves its operating point at the nominal setting first, and every node inside the core, the
+   bias input ``ib`` and both wells go into the core deck (and the noise deck) as ``.nodeset``
+   at those levels. The solver ladder, the fresh processes and the raised itl1 and gmin steps
+   are gone, and a fallback on the transient op is an error. At ss_cold all 114 core points
+   then solved by Newton or gmin stepping with no transient op. At four cold crossings
+   (tt 1.98 V low, ss 1.98 V high, sf 1.62 V low, fs 1.62 V low, all at 0 C) the core deck
+   converged at every point, but the channel deck itself failed twice: at sf 1.62 V low its op
+   at code 0 found no Newton point with Sparse, KLU or Sparse again, and at tt 1.98 V low the
+   op of its noise run fell back on the transient op. Attempt 5, kept: the channel's own
+   nominal point is solved first in a process of its own, and every node of it goes into the
+   channel deck as ``.nodeset`` too, so the channel's later ops (other codes, settings and the
+   noise run) start from it. sf 1.62 V low then gave every figure (fh_err_pct 1.064, fh_span
+   1.8131, f_low_err_pct 6.523).
+   At tt 1.98 V low 0 C the schematic pair's I-V sweep failed at -0.45 V: each point was
+   a single op from nothing, and that one found no Newton, gmin or source-stepping point.
+   Attempt 6, kept: the sweep is a DC sweep from 0 V out to each side in 10 mV steps, so each
+   point starts from its converged neighbour.
+10. f_low of the model. The model's f_low lay 29 % above the transistors' at ss_cold (model
+   1.567e-4 Hz against 1.211e-4 Hz), because its pseudoresistor's conductance at 0 V was
+   taken from the I-V sweep at 0 V, while in the channel the element rests far from 0 V: its
+   well leaks to the substrate through both halves of the pair and xn has no other path, so
+   xn rests 60 to 75 mV below out at ss_cold, where the element conducts far less than at
+   0 V (2200 Tohm at 0 V, 2700 to 3000 Tohm at rest). Attempt 1: the sweep of the schematic
+   pair centred on the channel's rest. The DC currents at the cold corners lie near the
+   solver's abstol and the floating well's DC level moved from run to run (at tt the zero of
+   the current came out at -5 mV in one run and -77 mV in the next), so the fit came out 93 %
+   high at tt. Attempt 2, kept: the core deck holds xp, xn, out and vcm at the channel's own
+   levels, and the feedback pseudoresistor's conductance is read from a 1 uHz AC point there
+   (the real part of xn's current for 1 V on out). The fit holds that conductance exactly at
+   0 V and keeps the shape of the I-V sweep. ss_cold: model 1.2637e-4 Hz against 1.2111e-4 Hz,
+   +4.35 %. tt: model 2.4031e-3 Hz against 2.3983e-3 Hz, +0.20 %. The figure ``f_low_err_pct`` is held
+   by the own row ``model_flow`` (at most 10 %).
+11. Charge of the switched CL units. The load was ``ddt(cl V(out))`` with cl following the
+   coarse pins, so a step of the setting turned the change of CL into charge on ``out``
+   (about 0.2 V). Attempt 1, kept: each switched unit is its own capacitor from out to a
+   bottom-plate node, with the plate's own capacitance to vss and a switch conductance to vss
+   that its pin sets (on-resistance and open conductance from the core's AC plate voltages at
+   150 Hz with the switches closed and open; 815 ohm and 0.65 pS at tt). No capacitance
+   changes, so charge is kept. A model transient of c stepping from 1 to 0 (the bench's
+   ``coarse_step_mv``) moves out by 0.0000 mV at tt. The drawn circuit, the whole channel with
+   the extracted core at tt and the same step on c0 through the tester's 10 kohm, moved out by
+   at most 0.0136 mV (20 ms transient, 2018 points, a one-off deck in the build folder).
+   model_fh 0.538 % and model_span 1.8067 at tt are unchanged from before the change.
 
 Trim register (``ember_trimreg``)
 ---------------------------------

@@ -2,15 +2,17 @@ Design review
 =============
 
 The plan was reviewed before any circuit was designed, and its findings are R1 to R16. A second
-review of the plan added S1 to S4, a review of the coarse trim added C1 and C2, and a review of
-the plan for the model, the trim register and its flow added M1 to M5. Each row gives
-the failing case, its severity, the fix or the reason for none, the test or run that covers it,
-and the result now. Unless a row says otherwise, the results come from one
-``signoff run signoff/ember.toml`` in which ``ember_core`` is its drawn layout as Magic extracts it
-(devices and wiring capacitance, no wire resistance) and ``ember_dac``, ``ember_cmref`` and
-``ember_wells`` are their schematics, at the corners tt, ss_hot, ss_cold and ff_hot, with the
-mismatch samples that the rows name. Figures of a drawn cell's own configuration come from one
-``signoff run`` of it, on that cell's extracted layout.
+review of the plan added S1 to S4, a review of the coarse trim added C1 and C2, a review of
+the plan for the model, the trim register and its flow added M1 to M5, and a review of the plan
+to draw the whole channel added W1 to W5. Each row gives the failing case, its severity, the fix
+or the reason for none, the test or run that covers it, and the result now. Unless a row says
+otherwise, the results come from one ``signoff run signoff/ember.toml`` in which ``ember_core``,
+``ember_dac`` and ``ember_cmref`` are their drawn layouts as Magic extracts them (devices and
+wiring capacitance, no wire resistance) under the schematic top, and ``ember_wells`` is its
+schematic, at the corners tt, ss_hot, ss_cold and ff_hot, with the mismatch samples that the
+rows name. Rows R1 to M5 were first closed with the DAC and the reference as schematics; their
+figures below are from the run with the leaves drawn where the row says so. Figures of a drawn
+cell's own configuration come from one ``signoff run`` of it, on that cell's extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -204,8 +206,8 @@ mismatch samples that the rows name. Figures of a drawn cell's own configuration
      - An own row ``dac_span`` on ``blk_dac``: I(ib) at code 15 over code 0 is 31/16 within
        1 %, at every corner.
      - ``dac_span``; the ``[[fault]]`` ``tests/faults/dac_bit3_four_units.patch``
-     - 1.9375 to 1.9376 (limit 1.918 to 1.957) on the DAC's schematic; the fault gives 1.688
-       and is caught.
+     - 1.9375 to 1.9376 (limit 1.918 to 1.957) on the drawn DAC as extracted; the fault,
+       drawn too, gives 1.6876 and is caught.
    * - S4
      - medium
      - ``le`` can be read as a strobe or as a clocked enable.
@@ -226,10 +228,10 @@ mismatch samples that the rows name. Figures of a drawn cell's own configuration
        plan's bound of 1.6 rested on a faulted ratio of 23/16; the fault gives 27/16, and
        its span came out at 1.594, so the row is 1.7 to 1.94 (design notes, model 5).
      - ``model_span`` at every corner; the ``[[fault]]`` ``dac_bit3_in_the_model``
-     - Span 1.7951 (ss_cold) to 1.8176 (ff_hot) in ``signoff sim signoff/ember.toml model``
-       at each corner, against 1.7939 to 1.8141 for the transistors; the same in ``signoff
-       run signoff/ember.toml``, where the fault gave 1.5857 (ss_cold) to 1.602 (ff_hot),
-       under the row at every corner, and is caught.
+     - Span 1.7951 (ss_cold) to 1.8135 in ``signoff run signoff/ember.toml`` with the leaves
+       drawn, where the fault gave 1.5857 (ss_cold) to 1.5993, under the row at every corner,
+       and is caught. (Before the DAC was drawn: 1.7951 to 1.8176, the fault 1.5857 to
+       1.602.)
    * - M2
      - medium
      - Nanosecond edges held over 40 ms of tone make millions of points in the write deck.
@@ -258,9 +260,8 @@ mismatch samples that the rows name. Figures of a drawn cell's own configuration
      - i_out = I_max tanh(Gm vid / I_max), Gm = (Gm/I) I_ota, both from block runs of the
        extracted core.
      - ``model_fh`` at every corner
-     - Worst f_H difference 0.39 % (ss_hot), 0.54 % (tt), 0.89 % (ss_cold), 0.97 % (ff_hot)
-       over the six settings, at most 5 %, in ``signoff sim signoff/ember.toml model`` at
-       each corner on the extracted core.
+     - Worst f_H difference over the six settings 0.290 to 0.934 % (ss_cold), at most 5 %,
+       in ``signoff run signoff/ember.toml`` with the leaves drawn.
    * - M5
      - low
      - A 2 q I shot noise on the pseudoresistor's net current vanishes at 0 V, where the
@@ -271,6 +272,64 @@ mismatch samples that the rows name. Figures of a drawn cell's own configuration
      - Model against transistors, 0.5-150 Hz at code 5, c = 1: 3.125 / 3.173 uVrms (tt),
        3.524 / 3.477 (ss_hot), 2.997 / 3.036 (ss_cold), 3.512 / 3.412 (ff_hot), from the
        same runs as M4.
+   * - W1
+     - high
+     - No unit stack of 14 series 0.5/20 devices (280 um of gate), nor the diode's 39-segment
+       stack (780 um), fits the core's free corner of about 278 x 129 um; placed beside the
+       core, the DAC's strips widen the macro to about 0.21 mm2.
+     - Every stack is folded into strips of one common length (a unit as 5 + 5 + 4, the long
+       stack as eight strips), a divider segment is drawn as two series halves, and the corner
+       was drawn to scale before the scripts (design notes, the macro). The area is held by a
+       ``[[goal]]`` on ``ember_chan.area_um2``.
+     - ``signoff run signoff/ember_chan.toml`` (area figure and goal)
+     - The DAC is 122.7 x 112.2 um and the reference 129.0 x 110.0 um, both inside the corner;
+       the macro keeps the core's outline, 192,656 um2 (goal at most 200,000), SIGNOFF PASS.
+   * - W2
+     - high
+     - Once a parent's GDS is what is simulated, a fault that redraws only its leaf leaves the
+       parent stale, so the fault is missed or the run errors; fault 2 on the schematic alone
+       never reaches a drawn DAC.
+     - Each fault in a drawn leaf patches its schematic and its layout script, and builds with
+       ``make layout``, which draws the leaf and every cell above it (``ember_chan`` after its
+       leaves).
+     - the ``faults`` check of ``ember.toml``, ``ember_dac.toml``, ``ember_core.toml``,
+       ``ember_caps.toml`` and ``ember_chan.toml``
+     - In ``signoff run signoff/ember.toml`` with the leaves drawn: fault 1 put f_low at
+       14.24 Hz at ss_hot (outside at three corners), fault 2 gave a span of 1.6876 on the
+       drawn DAC and 1.5857 to 1.5993 on ``model_span``, all caught. ``ember_dac.toml`` caught
+       fault 2 at 1.6876, and ``ember_core.toml``, ``ember_caps.toml`` and ``ember_chan.toml``
+       caught the missing Cin unit by LVS.
+   * - W3
+     - high
+     - With only the macro listed, the benches that place a leaf alone (``ota`` places
+       ``ember_core``, ``model`` meters the DAC's ``ib``, ``trim`` types the top) would run on
+       schematics.
+     - ``ember.toml`` lists the drawn leaves ``ember_core``, ``ember_dac`` and ``ember_cmref``
+       with their layouts and ``ember_wells`` as a schematic; the decks include the schematic
+       top, whose nets ``ib``, ``vbn`` and ``vcm`` carry wire loads read from the macro's
+       extraction (``make wire-loads``). The macro is judged in its own configuration.
+     - every row of ``ember.toml``; signoff's notes there
+     - SIGNOFF PASS, 32 of 32 rows at every corner; signoff's notes name ``ember_wells`` as
+       the only cell simulated from a schematic, beside the top that the decks include.
+   * - W4
+     - low
+     - A dummy strip at each end of the DAC is a series stack whose inner nodes LVS cannot
+       merge away, so LVS fails unless the schematic holds it.
+     - The dummy stacks are typed into the DAC's schematic, gates and ends on ``vss``. Each
+       dummy is one strip of five devices, so ten devices in all.
+     - LVS of ``ember_dac`` and ``ember_chan``
+     - LVS matched in ``signoff run signoff/ember_dac.toml`` (559 devices, 9 ports) and
+       ``signoff run signoff/ember_chan.toml``.
+   * - W5
+     - low
+     - ``blk_cmref`` read the divider current from a device parameter and guarded the false
+       divider point through inner nodes, which the extraction renames or merges, so the run
+       would be void.
+     - The divider current is the supply current of a second copy whose tail is off, and
+       ``vref`` and the chain's nodes are labelled in the layout, where the guard reads them.
+     - ``cmref_level`` and ``cmref_divider`` in ``ember_cmref.toml``, at every corner
+     - vcm - 0.45 vdd from -1.09 mV (ss_cold) to +1.15 mV (ff_hot), within 10 mV; divider
+       current 54.3 to 89.8 nA, at most 100 nA; SIGNOFF PASS on the extracted cell.
 
 Crossings of the ranges
 -----------------------
@@ -281,7 +340,10 @@ Each block's own testbench was run once outside CI (``make crossings``, configur
 (ss with resistors and capacitors low, ff with them high, both at 1.8 V and 27 C). The drawn
 pseudoresistor, settle switch, capacitor array and core were simulated as extracted from their
 layouts; the OTA's own testbench probes its devices by name, so it ran on the OTA's schematic
-(the extracted OTA runs inside ``blk_core``); the DAC and the reference are schematics.
+(the extracted OTA runs inside ``blk_core``). The DAC and the reference ran as extracted from
+their layouts in a later run of ``blk_dac`` and ``blk_cmref`` alone at the same four crossings
+(``signoff sim bench/crossings.toml``); the other rows are from the earlier run, before the DAC
+and the reference were drawn.
 
 .. list-table::
    :header-rows: 1
@@ -291,10 +353,12 @@ layouts; the OTA's own testbench probes its devices by name, so it ran on the OT
      - result
      - action
    * - ``ember_dac``
-     - Monotonic, law error at most 0.0026 %, span 1.9375 to 1.9376 at every crossing.
+     - Extracted: monotonic, law error at most 0.0026 %, span 1.9375 to 1.9376 at every
+       crossing.
      - none
    * - ``ember_cmref``
-     - vcm within 1.1 mV of 0.45 vdd, overshoot at most 2.2 %.
+     - Extracted: vcm within 1.1 mV of 0.45 vdd (-1.09 mV at ss_cold), divider current 54.3
+       to 81.6 nA, overshoot at most 2.6 %.
      - none
    * - ``ember_pseudo``
      - R at the floating node's point 1.58 Tohm at ff, 1.62 V, 70 C (f_low of the block

@@ -17,7 +17,8 @@ DAC that mirrors the tester's bench current, and a 0.45 vdd common-mode referenc
                               +-[settle]----------------------------+
  ibias (bench current) --> ember_dac --> ib          t3..t0 --> ember_dac
  ember_dac vbn --> ember_cmref --> vcm (0.45 vdd)    settle --> both settle switches
- ember_core (drawn): ember_ota, ember_caps, both ember_pseudo, both ember_settle
+ ember_chan (drawn): ember_core (ember_ota, ember_caps, both ember_pseudo, both ember_settle),
+            ember_dac and ember_cmref
  ember_wells: the two pseudoresistor wells' junctions to the substrate, which Magic does not extract
 ```
 
@@ -32,43 +33,44 @@ overload recovery.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/ember.toml` (SIGNOFF PASS: all 31 rows
-met at every corner and all four planted faults caught, in 15.8 min on 8 cores), at the corner
+Every figure below comes from one `signoff run signoff/ember.toml` (SIGNOFF_VERDICT), at the corner
 named. `signoff/pending` still holds the capacitor deviation below, a departure from the
 specification's values that no row of this run judges.
-In that run `ember_core` is simulated from its drawn layout as Magic extracts it (devices and
-wiring capacitance; wire resistance is not extracted), and `ember_dac`, `ember_cmref` and
-`ember_wells` from their schematics, with estimated wire loads only on the nets that join the core
-to the DAC and the reference. The column "netlist" says which. The corners are tt (1.8 V, 27 C),
-ss_hot (ss, 1.62 V, 70 C), ss_cold (ss, 1.62 V, 0 C) and ff_hot (ff, 1.98 V, 70 C), the ss
-corners with the passives high and ff_hot with them low.
+In that run the drawn leaves `ember_core`, `ember_dac` and `ember_cmref` are simulated from their
+layouts as Magic extracts them (devices and wiring capacitance; wire resistance is not
+extracted), under the schematic top `circuit/ember_chan.spice`, whose own nets carry the wire
+loads read from the drawn macro's extraction; `ember_wells` is a schematic. The column
+"netlist" says which. The corners are tt (1.8 V, 27 C), ss_hot (ss, 1.62 V, 70 C), ss_cold (ss,
+1.62 V, 0 C) and ff_hot (ff, 1.98 V, 70 C), the ss corners with the passives high and ff_hot
+with them low.
 
 | row | limit | worst | where | least to greatest | netlist |
 |---|---|---|---|---|---|
-| Midband gain at 20 Hz (`ac`) | 38.5 to 40.5 dB | 39.93 dB | ff_hot | 39.80 to 39.93 dB | extracted core |
-| Lower -3 dB corner (`ac`) | at most 0.5 Hz | 0.279 Hz | ff_hot | 0.00012 to 0.279 Hz | extracted core |
-| Lower corner, 20 mismatch samples (`ac`) | at most 0.5 Hz | 0.281 Hz | ff_hot | 0.277 to 0.281 Hz | extracted core |
-| Input-referred noise 0.5-150 Hz after trim (`trim`) | at most 6 uVrms | 3.46 uVrms | ff_hot | 3.01 to 3.46 uVrms | extracted core |
-| Upper corner after trim, 0.7 / 1.0 / 1.3 x (`trim`) | 142.5 to 157.5 Hz | 148.58 / 148.58 / 147.28 Hz | tt | c = 1, codes 14 / 5 / 0 | extracted core |
-| Same, 10 mismatch samples each (`trim`) | 142.5 to 157.5 Hz | 146.01 Hz (1.3 x) | tt | 146.01 to 153.73 Hz | extracted core |
-| Upper corner, 27 C code held over 0-70 C, 1.62-1.98 V (`trim`) | 110 to 195 Hz | 134.14 Hz | tt, 70 C, 1.62 V | 134.14 to 162.55 Hz | extracted core |
-| Whole channel in transient, 10 Hz 1 mVpp (`tran`, tt alone) | 38.5 to 40.5 dB | 39.94 dB | tt | | extracted core |
-| Transient gain at every corner (`tran`) | 38.5 to 40.5 dB | 39.96 dB | ff_hot | 39.86 to 39.96 dB | extracted core |
-| Supply current, bench current included (`power`) | at most 1.4 uA | 0.841 uA | tt | | extracted core |
-| OTA open-loop DC gain (`ota`) | at least 60 dB | 98.58 dB | ff_hot | 98.58 to 98.86 dB | extracted core |
-| Overshoot, 100 uV input step (`stab`) | at most 10 % | 0.52 % | ff_hot | 0 to 0.52 % | extracted core |
-| Overshoot of vcm, 50 mV supply step (`stab`) | at most 10 % | 4.16 % | tt | 2.12 to 4.16 % | extracted core |
-| Output DC shift from leakage (own row, `ac`) | -50 to 50 mV | -3.40 mV | ss_cold | -3.40 to 0.32 mV | extracted core |
-| Output phase against the input (own row, `tran`) | -20 to 20 deg | -4.15 deg | ss_cold | -4.15 to -2.34 deg | extracted core |
-| Settling of xp after power-up (own row, `power`) | at most 1 ms | 0.89 ms | ss_cold | 0.54 to 0.89 ms | extracted core |
-| OTA tail margin (own row, `ota`) | at least 50 mV | 348 mV | ss_cold | 348 to 761 mV | extracted core |
-| Upper corner after trim at every corner, 0.7 x (own row, `trim`) | 142.5 to 157.5 Hz | 148.58 Hz | tt | 148.58 to 150.13 Hz | extracted core |
-| Upper corner after trim at every corner, 1.3 x (own row, `trim`) | 142.5 to 157.5 Hz | 147.28 Hz | tt | 147.28 to 151.51 Hz | extracted core |
-| DAC span, I(ib) at code 15 over code 0 (own row, `blk_dac`) | 1.918 to 1.957 | 1.9376 | tt | 1.9375 to 1.9376 | schematic (DAC alone) |
-| Model against the transistors: worst f_H difference over six trim settings (`model`) | at most 5 % | 0.965 % | ff_hot | 0.390 to 0.965 % | model and extracted core |
-| Model's f_H span, code 15 over code 0 at c = 1 (own row, `model`) | 1.7 to 1.94 | 1.7951 | ss_cold | 1.7951 to 1.8176 | model |
-| Model: THD of 4 mVpp at 10 Hz after a 50 mV electrode step (`model`, stretch) | at most 1 % | 0.44 % | ff_hot | 0.0002 to 0.44 % | model |
-| Trim register: failed checks of its three benches (`logic`) | 0 | 0 | | 0 of 166,458 testbench checks; write deck 9,335 points | RTL, and the model |
+| Midband gain at 20 Hz (`ac`) | 38.5 to 40.5 dB | 39.93 dB | ff_hot | 39.80 to 39.93 dB | extracted leaves |
+| Lower -3 dB corner (`ac`) | at most 0.5 Hz | 0.279 Hz | ff_hot | 0.00012 to 0.279 Hz | extracted leaves |
+| Lower corner, 20 mismatch samples (`ac`) | at most 0.5 Hz | 0.280 Hz | ff_hot | 0.278 to 0.280 Hz | extracted leaves |
+| Input-referred noise 0.5-150 Hz after trim (`trim`) | at most 6 uVrms | 3.46 uVrms | ff_hot | 3.01 to 3.46 uVrms | extracted leaves |
+| Upper corner after trim, 0.7 / 1.0 / 1.3 x (`trim`) | 142.5 to 157.5 Hz | 148.58 / 148.57 / 147.27 Hz | tt | c = 1, codes 14 / 5 / 0 | extracted leaves |
+| Same, 10 mismatch samples each (`trim`) | 142.5 to 157.5 Hz | 146.21 Hz (1.3 x) | tt | 146.21 to 153.79 Hz | extracted leaves |
+| Upper corner, 27 C code held over 0-70 C, 1.62-1.98 V (`trim`) | 110 to 195 Hz | 134.14 Hz | tt, 70 C, 1.62 V | 134.14 to 162.46 Hz | extracted leaves |
+| Whole channel in transient, 10 Hz 1 mVpp (`tran`, tt alone) | 38.5 to 40.5 dB | 39.94 dB | tt | | extracted leaves |
+| Transient gain at every corner (`tran`) | 38.5 to 40.5 dB | 39.96 dB | ff_hot | 39.86 to 39.96 dB | extracted leaves |
+| Supply current, bench current included (`power`) | at most 1.4 uA | 0.841 uA | tt | | extracted leaves |
+| OTA open-loop DC gain (`ota`) | at least 60 dB | 98.57 dB | ff_hot | 98.57 to 98.86 dB | extracted leaves |
+| Overshoot, 100 uV input step (`stab`) | at most 10 % | 0.52 % | ff_hot | 0 to 0.52 % | extracted leaves |
+| Overshoot of vcm, 50 mV supply step (`stab`) | at most 10 % | 5.81 % | ss_cold | 2.90 to 5.81 % | extracted leaves |
+| Output DC shift from leakage (own row, `ac`) | -50 to 50 mV | 1.48 mV | ss_cold | -0.73 to 1.48 mV | extracted leaves |
+| Output phase against the input (own row, `tran`) | -20 to 20 deg | -4.15 deg | ss_cold | -4.15 to -2.34 deg | extracted leaves |
+| Settling of xp after power-up (own row, `power`) | at most 1 ms | 0.89 ms | ss_cold | 0.53 to 0.89 ms | extracted leaves |
+| OTA tail margin (own row, `ota`) | at least 50 mV | 348 mV | ss_cold | 348 to 761 mV | extracted leaves |
+| Upper corner after trim at every corner, 0.7 x (own row, `trim`) | 142.5 to 157.5 Hz | 148.58 Hz | tt | 148.58 to 150.13 Hz | extracted leaves |
+| Upper corner after trim at every corner, 1.3 x (own row, `trim`) | 142.5 to 157.5 Hz | 147.27 Hz | tt | 147.27 to 151.52 Hz | extracted leaves |
+| DAC span, I(ib) at code 15 over code 0 (own row, `blk_dac`) | 1.918 to 1.957 | 1.9376 | tt | 1.9375 to 1.9376 | extracted DAC alone |
+| Model against the transistors: worst f_H difference over six trim settings (`model`) | at most 5 % | 0.934 % | ss_cold | 0.290 to 0.934 % | model and extracted leaves |
+| Model's f_H span, code 15 over code 0 at c = 1 (own row, `model`) | 1.7 to 1.94 | 1.7951 | ss_cold | 1.7951 to 1.8135 | model |
+| Model against the transistors: f_low difference at code 5, c = 1 (own row, `model`) | at most 10 % | 3.42 % | ss_cold | 0.044 to 3.42 % | model and extracted leaves |
+| Model: THD of 4 mVpp at 10 Hz after a 50 mV electrode step (`model`, stretch) | at most 1 % | 0.40 % | ff_hot | 0.0002 to 0.40 % | model |
+| Trim register: failed checks of its three benches (`logic`) | 0 | 0 | | 0 of 166,458 testbench checks; write deck 9,315 points | RTL, and the model |
 | Trim register: unknown bits after reset, Icarus (`logic`) | 0 | 0 | | | RTL |
 | Trim register: worst setup or hold slack, slow corner (`flow`) | at least 0 | 1.001 ns | hold | setup 10.728 ns | routed, sky130hd |
 | Trim register: worst setup or hold slack, fast corner (`flow`) | at least 0 | 0.310 ns | hold | setup 11.887 ns | routed, sky130hd |
@@ -78,9 +80,9 @@ The trim sets, in the same run (full code as c, fine code, f_H at 27 C on that c
 
 | corner | 0.7 x | 1.0 x | 1.3 x |
 |---|---|---|---|
-| tt | c 1, 14: 148.58 Hz | c 1, 5: 148.58 Hz | c 1, 0: 147.28 Hz |
-| ss (passives high) | c 0, 15: 149.09 Hz | c 1, 8: 151.73 Hz | c 1, 2: 148.32 Hz |
-| ff (passives low) | c 1, 11: 150.13 Hz | c 1, 3: 150.80 Hz | c 3, 1: 151.51 Hz |
+| tt | c 1, 14: 148.58 Hz | c 1, 5: 148.57 Hz | c 1, 0: 147.27 Hz |
+| ss (passives high) | c 0, 15: 149.08 Hz | c 1, 8: 151.71 Hz | c 1, 2: 148.32 Hz |
+| ff (passives low) | c 1, 11: 150.13 Hz | c 1, 3: 150.81 Hz | c 3, 1: 151.52 Hz |
 
 At tt 1.3 x and at ss 0.7 x the best lies at a range end of the fine code (the trim bench warns),
 and at ss 0.7 x the coarse trim has no further step down. The planted faults of that run:
@@ -88,7 +90,7 @@ pseudoresistor devices drawn at minimum length push `f_low` to 14.2 Hz at ss_hot
 drawn as 4 units gives a span of 1.688, outside `dac_span`.
 
 The model rows compare the Verilog-A model (`model/ember_chan.va`), with parameters from the model
-bench's own block runs of the extracted core at the same corner, against the extracted channel;
+bench's own block runs of the extracted leaves at the same corner, against the extracted channel;
 the model is never fitted to the channel's f_H. The logic rows come from RTL simulation (Verilator
 and Icarus) and from the register writing two codes into the model through ngspice's `d_cosim`;
 the flow rows from the stock OpenROAD flow on sky130hd, re-timed at each corner from parasitics
@@ -101,8 +103,8 @@ What stays open is listed, with its reason, in `signoff/pending`, which CI print
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives what a user of the channel may rely
 on at the four corners, before and after trim, with the run and netlist behind each figure.
 
-Two runs outside CI, both on the extracted core, add to these. `make long-runs` writes
-`doc/long_runs.rst`:
+Two runs outside CI add to these, both made on the extracted core before the DAC and the
+reference were drawn, with those two as schematics. `make long-runs` writes `doc/long_runs.rst`:
 
 | run | corner | result |
 |---|---|---|
@@ -122,21 +124,28 @@ runs met every limit: gain 39.76 to 39.97 dB, f_low at most 0.290 Hz, f_H after 
 ![Output for a 10 Hz, 1 mVpp input at tt](doc/plots/tran_tt.png)
 
 The plots are made by `make plots` (`doc/plots.py`) from the `ac` and `tran` decks at tt, with the
-drawn core extracted, at c = 1 and code 5. In that ac run the gain is 39.97 dB at 0.1 Hz, 39.96 dB
+drawn core extracted and the DAC and the reference as schematics (before they were drawn), at
+c = 1 and code 5. In that ac run the gain is 39.97 dB at 0.1 Hz, 39.96 dB
 at 1 Hz and 39.88 dB at 20 Hz, so the shelf of about 0.5 dB below 1 Hz that the design had with
 Cf at 200 fF (design notes, pseudoresistor 9) is not seen at tt; other corners were not looked at
 for it.
 
-## The drawn core
+## The drawn macro
 
-![The drawn core, from its GDS](doc/plots/core_layout.png)
+![The macro ember_chan, from its GDS](doc/plots/chan_layout.png)
 
-`ember_core` is 443.5 x 434.4 um, 192,656 um² as signoff measures it. The OTA sits over the
-capacitor array, upside down so that its pins face the array, and the feedback networks and
-their gate drives sit in the channel between; every wire is placed by hand in
-`layout/ember_core.tcl`. The picture is made from the GDS by `make layout-png`
-(`doc/layout_png.py`, KLayout's Python module). Each drawn cell has its own configuration, and
-each gave SIGNOFF PASS in one `signoff run` of it:
+`ember_chan` is the whole channel as one Magic cell, 443.5 x 434.4 um (192,656 um² as signoff
+measures it), the outline of the drawn core. The core's capacitor array fills the bottom, the OTA
+sits over it upside down so that its pins face the array, and the feedback networks and their gate
+drives sit in the channel between. The bias DAC and the common-mode reference fill the core's
+top-right corner, the DAC beside the OTA's bias input and the reference next to the core's vcm
+track. Every wire is placed by hand in the layout scripts (`layout/ember_core.tcl` for the core,
+`layout/ember_chan.tcl` for the macro). `make lef` writes the macro's abstract,
+`build/lef/ember_chan.lef`, with Magic, and the pins below lie on the macro's edges. The picture
+is made from the GDS by `make layout-png` (`doc/layout_png.py`, KLayout's Python module), which
+also draws the core alone as `doc/plots/core_layout.png`.
+
+Each drawn cell has its own configuration, and each gave SIGNOFF PASS in one `signoff run` of it:
 
 | cell | configuration | DRC | LVS | its row | area |
 |---|---|---|---|---|---|
@@ -145,10 +154,29 @@ each gave SIGNOFF PASS in one `signoff run` of it:
 | `ember_pseudo` | `signoff/ember_pseudo.toml` | no violation | 5 devices, 5 ports match | R 1.42 Tohm worst, ff_hot (at least 1.1) | 34.8 um² |
 | `ember_settle` | `signoff/ember_settle.toml` | no violation | 2 devices, 4 ports match | settling 541 us worst (at most 1000) | 8.2 um² |
 | `ember_core` | `signoff/ember_core.toml` | no violation | 191 devices, 14 ports match | closed-loop gain 39.80 to 39.94 dB | 192,656 um² |
+| `ember_dac` | `signoff/ember_dac.toml` | no violation | 559 devices, 9 ports match | span 1.9375 to 1.9376 (1.918 to 1.957) | 13,772 um² |
+| `ember_cmref` | `signoff/ember_cmref.toml` | no violation | 63 devices extracted, 4 ports match | vcm - 0.45 vdd -1.09 to +1.15 mV (within 10); divider 89.8 nA worst (at most 100) | 14,190 um² |
+| `ember_chan` | `signoff/ember_chan.toml` | no violation | whole macro matches, 18 ports; LEF checked | closed-loop gain 39.89 dB at tt (38.5 to 40.5) | 192,656 um² (goal at most 200,000) |
 
-The rows of these configurations run on each cell's extracted layout. A planted fault that leaves
-one Cin unit out of the caps script fails LVS in both `ember_caps` and `ember_core`. DRC here is
-signoff's Magic run; density and antenna rules are not run.
+The rows of these configurations run on each cell's extracted layout. The DAC's 37 unit stacks
+are folded into strips of five 0.5/20 gates on five shared gate bands, the bits and the diode
+spread about the block's centre, with a dummy strip at each end. The reference's twenty divider
+segments are drawn as two 88 um halves each, the 9 lower ones interleaved with the 11 upper
+ones, with a dummy segment at each end. A planted fault that leaves one Cin unit out of the
+caps script fails LVS in `ember_caps`, `ember_core` and `ember_chan`, and the DAC's planted
+fault (bit 3 drawn as 4 units) moves the span out of its row in `ember_dac.toml` as in
+`ember.toml`. DRC here is signoff's KLayout and Magic runs; density and antenna rules are not
+run.
+
+The channel's own rows in `signoff/ember.toml` run on the drawn leaves (`ember_core`,
+`ember_dac`, `ember_cmref`) as extracted, under the schematic top `circuit/ember_chan.spice`.
+That top gives its own nets `ib`, `vbn` and `vcm` wire loads of 8.67, 12.09 and 7.86 fF, read
+from the macro's extraction by `make wire-loads` (`layout/top_wire_loads.py`), which also
+prints the coupling of the bias wiring onto `xp` and `xn`: 0.65 fF at worst (`ib` to `xp`,
+inside the core), under the 1 fF budget. What is not drawn is the placement of the trim
+register beside the macro (the register is routed as a block of its own) and the wells'
+junctions to the substrate, which Magic does not extract and which every deck places from the
+schematic `ember_wells` on the macro's `wellp` and `welln` pins.
 
 ## Deviation from the specification
 
@@ -181,14 +209,18 @@ Other targets, all outside CI: `make datasheet` (the datasheet's runs at the fou
 `doc/datasheet_results.rst` and the curves in `doc/plots`), `make model-records` (the model's long
 THD records, into `doc/model_records.rst`), `make model-defaults` (the model's default parameters
 from a model bench run at tt), `make long-runs`, `make crossings`, `make channel-crossings`,
-`make plots`, `make layout-png`, `make flow-png`.
+`make plots`, `make layout-png`, `make flow-png`, `make lef` (the macro's abstract), `make
+wire-loads` (the top's wire loads from the macro's extraction), `make model-crossings` (the model
+bench at 40 crossings of the ranges, into `doc/model_crossings.rst`) and `make thd-settled` (THD
+of the extracted channel at the hot corners once its mean has settled, into
+`doc/thd_settled.rst`).
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `circuit/` | one subcircuit a file; `ember_chan.spice` is the top, `ember_core.spice` the drawn core's schematic. Files with a `_gen.py` script beside them are generated by it. |
-| `layout/` | one Magic Tcl script a drawn cell, and `draw.tcl` with the two painting helpers they share; `make layout` runs them and writes GDS under `build/gds` only |
+| `layout/` | one Magic Tcl script a drawn cell (`ember_chan.tcl` places and wires the macro), `draw.tcl` with the painting, placing and wiring helpers they share, the LEF script, and `top_wire_loads.py`, which reads the top's wire loads from the extraction; `make layout` runs the scripts and writes GDS under `build/gds` only |
 | `bench/` | plain ngspice testbenches: the channel decks (`ac`, `tran`, `power`, `ota`, `stab`), block decks (`blk_*`), the shared fixture, the measurement scripts in `bench/measure/`, and the scripts of the runs outside CI (`chan_crossings.py`, `long_runs.py`) |
 | `trim/` | the production trim procedure (`ember_trim.py`, with the serial word for one channel or a chain) and the `trim` bench that drives it |
 | `model/` | the channel's Verilog-A model (`ember_chan.va`, its wrapper `ember_chan.spice` and its generated defaults), the `model` bench and its fits, the long records (`records.py`) and an example deck for plain ngspice (`example.sp`) |
@@ -202,13 +234,17 @@ from a model bench run at tt), `make long-runs`, `make crossings`, `make channel
 
 ## Pins of `ember_chan`
 
-| pin | direction | function |
-|---|---|---|
-| `vdd`, `vss` | supply | 1.62 to 1.98 V |
-| `inp`, `inn` | input | electrodes; `inn` is the feedback side |
-| `out` | output | vcm + 100 (v(inp) - v(inn)) |
-| `ibias` | input | bench current, 50 nA nominal (0.7 to 1.3 times), sunk to vss |
-| `t3`..`t0` | input | fine trim code; I(ib) = 4 Ibias (16 + code) / 21.43 |
-| `c0`, `c1` | input | coarse trim; c0 switches in one 2 pF CL unit and c1 two, so CL = 24 pF + 2 pF (c0 + 2 c1) |
-| `settle` | input | high shorts both pseudoresistors |
-| `vcm` | output | 0.45 vdd reference |
+| pin | direction | edge, layer | function |
+|---|---|---|---|
+| `vdd` | supply | left, met1 | 1.62 to 1.98 V |
+| `vss` | supply | right, met3 (the vss spine, full height) | ground |
+| `inp`, `inn` | input | bottom, met3 | electrodes; `inn` is the feedback side |
+| `out` | output | right, met4 | vcm + 100 (v(inp) - v(inn)) |
+| `ibias` | input | top, met2 | bench current, 50 nA nominal (0.7 to 1.3 times), sunk to vss |
+| `t0`..`t3` | input | top, met2 | fine trim code; I(ib) = 4 Ibias (16 + code) / 21.43 |
+| `c0`, `c1` | input | bottom, met1 | coarse trim; c0 switches in one 2 pF CL unit and c1 two, so CL = 24 pF + 2 pF (c0 + 2 c1) |
+| `settle` | input | left, met3 | high shorts both pseudoresistors |
+| `vcm` | output | left, met3 | 0.45 vdd reference |
+| `xp`, `xn` | probe | left, met3 | the OTA's inputs; leave open |
+| `wellp`, `welln` | probe | left, met3 | the pseudoresistors' middle wells, for the wells' junctions (`ember_wells`) in a simulation; leave open on silicon |
+
