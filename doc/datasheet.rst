@@ -317,7 +317,18 @@ Electrode 10 kohm on each input, ``out`` loaded by 1 pF, bench current 50 nA. "d
      -
      - %
      - ds ``ds_thd`` at tt; at the hot corners the output's mean still moves in this record
-       (1.06 % at ss_hot, 0.99 % at ff_hot), so only the tt figure is given here
+       (1.06 % at ss_hot, 0.99 % at ff_hot), so the hot corners come from the longer record
+       below
+   * - THD, 4 mVpp at 10 Hz, 14.2 s after a 50 mV electrode step and a 1 ms settle pulse
+     - c = 1, code 5
+     - 0.26
+     -
+     - 0.30
+     - %
+     - ``make thd-settled`` (``doc/thd_settled.rst``), extracted leaves, ss_hot 0.30 % and
+       ff_hot 0.26 %, over the last 10 cycles of the record; DC shift 61.8 and 55.8 mV. The
+       mean still drifts by 0.04 and 0.06 mV/s there, so it has not settled by the model
+       bench's test; the model gives 0.31 and 0.40 % at the same corners
    * - THD, 4 mVpp at 10 Hz, after a 50 mV electrode step, mean settled (model)
      - c = 1, code 5
      - 0.0002

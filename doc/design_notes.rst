@@ -409,6 +409,19 @@ against the extracted core, with ember_wells, ember_dac and ember_cmref as schem
    at most 0.0136 mV (20 ms transient, 2018 points, a one-off deck in the build folder).
    model_fh 0.538 % and model_span 1.8067 at tt are unchanged from before the change.
 
+12. Settled THD of the transistors (``make thd-settled``). The first run stopped before any
+   simulation: the script put ``trim/`` ahead of ``model/`` on its path, and both hold a
+   ``bench.py``. ``model/`` now goes first, and a test checks which one is imported. The second
+   run recorded 14.2 s at ss_hot and ff_hot (20 and 25 time constants Cf R(0)) and stopped at
+   both corners, because the output's mean still drifted at the end of the record (0.039 and
+   0.064 mV/s), and a drift that does not shrink never counts as settled in the model bench's
+   test. A drift this slow at 20 time constants points at a slower mode than the feedback
+   network's, such as ``xp`` relaxing through its own pseudoresistor against Cin + Cf + Cp
+   (about 111 times slower), after the settle switch opens; ``xp`` was not saved, so this was
+   not checked. The script now gives the figures over the last 10 cycles with the drift and
+   marks the corner not settled (and exits non-zero): THD 0.30 % at ss_hot and 0.26 % at
+   ff_hot, against 0.31 and 0.40 % from the model.
+
 Trim register (``ember_trimreg``)
 ---------------------------------
 

@@ -33,7 +33,8 @@ overload recovery.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/ember.toml` (SIGNOFF_VERDICT), at the corner
+Every figure below comes from one `signoff run signoff/ember.toml` (SIGNOFF PASS: all 32 rows met at every
+corner and all four planted faults caught, in 25.5 min on 8 cores while other runs shared them), at the corner
 named. `signoff/pending` still holds the capacitor deviation below, a departure from the
 specification's values that no row of this run judges.
 In that run the drawn leaves `ember_core`, `ember_dac` and `ember_cmref` are simulated from their
@@ -86,8 +87,9 @@ The trim sets, in the same run (full code as c, fine code, f_H at 27 C on that c
 
 At tt 1.3 x and at ss 0.7 x the best lies at a range end of the fine code (the trim bench warns),
 and at ss 0.7 x the coarse trim has no further step down. The planted faults of that run:
-pseudoresistor devices drawn at minimum length push `f_low` to 14.2 Hz at ss_hot, and DAC bit 3
-drawn as 4 units gives a span of 1.688, outside `dac_span`.
+pseudoresistor devices drawn at minimum length push `f_low` to 14.24 Hz at ss_hot, and DAC bit 3
+drawn as 4 units, in the schematic and the layout script alike, gives a span of 1.6876, outside
+`dac_span`.
 
 The model rows compare the Verilog-A model (`model/ember_chan.va`), with parameters from the model
 bench's own block runs of the extracted leaves at the same corner, against the extracted channel;
@@ -95,7 +97,7 @@ the model is never fitted to the channel's f_H. The logic rows come from RTL sim
 and Icarus) and from the register writing two codes into the model through ngspice's `d_cosim`;
 the flow rows from the stock OpenROAD flow on sky130hd, re-timed at each corner from parasitics
 extracted at that corner's RC, with a 5 % derate. Planted fault 2 (DAC bit 3 as 4 units) is caught
-on both `dac_span` (1.6876 at every corner) and `model_span` (1.5857 to 1.602, under 1.7 at every
+on both `dac_span` (1.6876 at every corner) and `model_span` (1.5857 to 1.5993, under 1.7 at every
 corner), and planted fault 4 (the word shifted LSB first) on `logic_bench` (99,283 failures).
 
 What stays open is listed, with its reason, in `signoff/pending`, which CI prints.
