@@ -274,6 +274,19 @@ macro's own wiring can cross them on met3 and met4. The DAC's folded strips came
 122.7 x 112.2 um and the reference to 129.0 x 110.0 um, so the macro keeps the core's outline,
 443.5 x 434.4 um (0.193 mm2).
 
+The macro's own wiring adds little on the nodes that set the figures. In Magic's extraction of
+the macro (``signoff extract signoff/ember_chan.toml``), against the core's own: xp 532.4 fF
+(528.1 in the core), xn 533.3 fF (529.6), out 183.9 fF (181.4), and out to xn 0.702 fF, the same
+as in the core, so the Cf budget of 4 fF is untouched. The pins' lanes to the left edge run side
+by side for about 40 um, which puts vcm to xn at 2.23 fF (1.17 in the core), xp to xn at
+26.2 fF (25.7), and 11.1 and 16.7 fF on wellp and welln (3.2 in the core). vcm is an AC ground
+for xn. A well's capacitance against half the pseudoresistor (0.71 Tohm at ff_hot) makes a pole
+at 13 to 20 Hz, which changes the element's transfer impedance at f_low (0.28 Hz) by about 2 %;
+the channel's rows in ``ember.toml`` run on the core's own extraction without these lanes, and
+the macro's own configuration runs its gain at tt only. The bias wiring couples at most
+0.65 fF onto xp or xn (``make wire-loads``), inside the 1 fF budget, and all of it lies inside
+the core.
+
 1. Reference: the divider strips' top heads had 264 met1 overlap errors (met1.5), because the
    mcon column ran to 2.075 um of the 2.16 um head. The mcon now runs from 0.09 to 2.07 um at
    both heads, as the kit's generator draws it.
