@@ -148,10 +148,34 @@ def core_deck(workdir, header, netlist, vdd, start, name="model_core.sp", extra=
         "xcore vdd 0 inp inn xp xn out vcm ib settle c0 c1 wellp welln ember_core",
         "xwells wellp welln 0 ember_wells",
         "",
+        "* The pseudoresistors' middle wells, held at the channel's own levels. They hang on",
+        "* attoampere currents at 0 C, where Newton failed at them even from the channel's point.",
+        f"vwellp wellp 0 dc {well_level(start, 'wellp')} ac 0",
+        f"vwelln welln 0 dc {well_level(start, 'welln')} ac 0",
+        "",
         "* Newton starts from the channel's own operating point at the same corner",
-        nodeset_lines(start),
+        nodeset_lines({node: value for node, value in start.items() if node not in WELLS}),
         ".end", ""]))
     return deck
+
+
+WELLS = ("wellp", "welln")
+
+
+def well_level(start, well):
+    if not start or well not in start:
+        raise BenchError(f"no level for {well} from the channel's operating point")
+    return f"{start[well]:.10g}"
+
+
+def series_conductance(g_out_half, g_xn_half, g_well):
+    """Conductance from out to xn of the two halves in series through their middle well, from
+    each half's conductance to the well and the well's total conductance with out and xn held
+    (both halves and the well's junction)."""
+    if not (g_out_half > 0 and g_xn_half > 0 and g_well >= (g_out_half + g_xn_half) * (1 - 1e-6)):
+        raise BenchError(f"the pseudoresistor's branch conductances do not add up: {g_out_half:.3g}, "
+                         f"{g_xn_half:.3g} and {g_well:.3g} S at the well")
+    return g_out_half * g_xn_half / g_well
 
 
 def nodeset_lines(start):
@@ -378,17 +402,20 @@ def core_runs(deck, log, vdd, temp, plates, pins):
         # The feedback pseudoresistor's conductance where it rests in the channel. Its well
         # leaks to the substrate through both halves, and xn has no other path, so in the
         # channel it rests tens of millivolts off 0 V (-75 mV at ss_cold), where it conducts
-        # well below its slope at 0 V. The pins are held at the channel's own levels, and the
-        # conductance is read from a 1 uHz AC point, because a DC step's currents lie near
-        # abstol at the cold corners.
+        # well below its slope at 0 V. The pins are held at the channel's own levels, where the
+        # held well sits at its own DC level too, and each branch at the well is read from a
+        # 1 uHz AC point, because a DC step's currents lie near abstol at the cold corners.
         for source, pin in (("vxp", "xp"), ("vxn", "xn"), ("vout", "out"), ("vcmsrc", "vcm")):
             set_dc(session, source, pins[pin])
         op(session)
-        set_ac(session, "vout", 1)
-        ac_point(session, 1e-6)
-        found["g_rest"] = session.value("real(i(vxn))")
+        branches = []
+        for source in ("vout", "vxn", "vwelln"):
+            set_ac(session, source, 1)
+            ac_point(session, 1e-6)
+            branches.append(abs(session.value("real(i(vwelln))")))
+            set_ac(session, source, 0)
+        found["g_rest"] = series_conductance(*branches)
         found["rest"] = pins["xn"] - pins["out"]
-        set_ac(session, "vout", 0)
         for source in ("vxp", "vxn", "vout", "vcmsrc"):
             set_dc(session, source, vcm)
 

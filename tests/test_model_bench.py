@@ -150,3 +150,31 @@ def test_node_levels_leave_branches_and_device_nodes_out():
         bench.node_levels(print_all("model_channel_op_garbled.txt"))
     with pytest.raises(bench.BenchError):
         bench.node_levels([line for line in print_all("model_channel_op_ok.txt") if not line.startswith("out ")])
+
+
+def test_series_conductance_of_the_halves_through_the_well():
+    # two equal halves and no junction: half the conductance of either
+    assert bench.series_conductance(2e-13, 2e-13, 4e-13) == pytest.approx(1e-13)
+    # a junction at the well takes its share: 1 and 3 with 1 more to the substrate
+    assert bench.series_conductance(1e-15, 3e-15, 5e-15) == pytest.approx(0.6e-15)
+    # the halves in either order
+    assert bench.series_conductance(3e-15, 1e-15, 5e-15) == pytest.approx(0.6e-15)
+
+
+def test_series_conductance_refuses_branches_that_do_not_add_up():
+    with pytest.raises(bench.BenchError):
+        bench.series_conductance(1e-15, 3e-15, 2e-15)
+    with pytest.raises(bench.BenchError):
+        bench.series_conductance(0.0, 3e-15, 5e-15)
+    with pytest.raises(bench.BenchError):
+        bench.series_conductance(float("nan"), 3e-15, 5e-15)
+
+
+def test_core_deck_holds_the_wells_at_the_channel_levels(tmp_path):
+    start = {"ib": 1.1, "xcore.xota_tail": 1.2, "wellp": 0.7001, "welln": 0.7002}
+    deck = bench.core_deck(tmp_path, tmp_path / "h.spice", tmp_path / "n.spice", 1.8, start)
+    text = deck.read_text()
+    assert "vwellp wellp 0 dc 0.7001 ac 0" in text and "vwelln welln 0 dc 0.7002 ac 0" in text
+    assert "v(wellp)" not in text and "v(welln)" not in text and "v(xcore.xota_tail)=1.2" in text
+    with pytest.raises(bench.BenchError):
+        bench.core_deck(tmp_path, tmp_path / "h.spice", tmp_path / "n.spice", 1.8, {"ib": 1.1})
