@@ -7,11 +7,12 @@ below 0.5 Hz to a trimmed 150 Hz, and a serial trim register.
 
 Every figure here names the run that made it and what was simulated:
 
-- **extracted core**: ``ember_core`` as Magic extracts its drawn layout (devices and wiring
-  capacitance; wire resistance is not extracted), with ``ember_dac``, ``ember_cmref`` and
-  ``ember_wells`` as schematics;
+- **extracted leaves** (also "extracted core" in the tables): the drawn leaves ``ember_core``,
+  ``ember_dac`` and ``ember_cmref`` as Magic extracts them (devices and wiring capacitance; wire
+  resistance is not extracted), under the schematic top whose own nets carry the wire loads
+  read from the drawn macro's extraction, with ``ember_wells`` as a schematic;
 - **model**: the Verilog-A model ``model/ember_chan.va``, with parameters from the model bench's
-  block runs of the extracted core at the same corner;
+  block runs of the extracted leaves at the same corner;
 - **RTL** and **routed**: the trim register in simulation, and after the stock OpenROAD flow on
   sky130hd.
 
@@ -24,10 +25,12 @@ procedure found for that corner's process at 27 C and 1.8 V with the 50 nA bench
 The runs behind the figures:
 
 - ``signoff run signoff/ember.toml``: the specification's rows (gain, f_low, noise, trim, supply
-  current, stability, the model, the register and its flow), on the extracted core;
+  current, stability, the model, the register and its flow), on the extracted leaves (the
+  model rows of that run came before the model bench's last change, and the model's figures here
+  are from ``make datasheet``);
 - ``make datasheet``: ``bench/datasheet.py`` runs the ``trim`` and ``model`` benches and the plain
   decks ``bench/ds_rejection.sp``, ``ds_noise.sp``, ``ds_thd.sp``, ``ds_recovery.sp``, ``power.sp``
-  and ``ac.sp`` through ``signoff sim`` at each corner on the extracted core, and writes every
+  and ``ac.sp`` through ``signoff sim`` at each corner on the extracted leaves, and writes every
   figure, and any run that failed, to ``doc/datasheet_results.rst`` (40 runs, none failed);
   ``model/records.py`` writes the model's long records to ``doc/model_records.rst``;
   ``doc/datasheet_plots.py`` draws the curves.
@@ -228,16 +231,16 @@ Electrode 10 kohm on each input, ``out`` loaded by 1 pF, bench current 50 nA. "d
      - ds ``ac`` (12 runs: 0.7 / 1.0 / 1.3 x at each corner)
    * - Upper corner after trim, at 27 C and 1.8 V, each process, 0.7 to 1.3 x
      - trimmed
-     - 147.28
-     - 148.58
-     - 151.73
+     - 147.27
+     - 148.57
+     - 151.71
      - Hz
      - ds ``trim``; rows ``trim_*`` (142.5 to 157.5)
    * - Upper corner with the 27 C code held, 0 to 70 C, 1.62 to 1.98 V
      - trimmed
      - 134.14
      -
-     - 162.55
+     - 162.46
      - Hz
      - row ``fh_held`` (110 to 195)
    * - Input noise density at 1 Hz
@@ -291,18 +294,18 @@ Electrode 10 kohm on each input, ``out`` loaded by 1 pF, bench current 50 nA. "d
      - ds ``ds_rejection``
    * - Input impedance at 50 Hz, ``inp`` (capacitive, -91 deg)
      - trimmed
-     - 1061
+     - 1060
      - 1104
      - 1157
      - Mohm
      - ds ``ds_rejection``
    * - Output DC level, ``out - vcm``, AC-coupled inputs
      - trimmed
-     - -7.80
-     - 0.32
-     - 0.32
+     - -7.52
+     - -0.73
+     - 0.01
      - mV
-     - ds ``ds_rejection``; -3.40 to 0.32 mV at the reset code (row ``leak_shift``)
+     - ds ``ds_rejection``; -0.73 to 1.48 mV at the reset code (row ``leak_shift``)
    * - ``vcm``
      - trimmed
      - 0.728
@@ -332,22 +335,22 @@ Electrode 10 kohm on each input, ``out`` loaded by 1 pF, bench current 50 nA. "d
    * - THD, 4 mVpp at 10 Hz, after a 50 mV electrode step, mean settled (model)
      - c = 1, code 5
      - 0.0002
-     - 0.0038
-     - 0.44
+     - 0.0037
+     - 0.40
      - %
-     - model bench ``thd_pct`` (stretch row ``model_thd``, at most 1); DC shift 60.0 to 67.7 mV
+     - model bench ``thd_pct`` (stretch row ``model_thd``, at most 1); DC shift 54.6 to 65.7 mV
    * - Recovery from a 50 mV electrode step, settle pulsed 1 ms: back within 10 mV of vcm
      - trimmed
      - 0.180
      - 0.180
-     - 0.196
+     - 0.195
      - ms
-     - ds ``ds_recovery``; peak 294 to 322 mV, before settle is asserted
+     - ds ``ds_recovery``; peak 294 to 324 mV, before settle is asserted
    * - Settling of ``xp`` after power-up with ``settle`` high
      - trimmed
-     - 0.547
-     - 0.708
-     - 0.888
+     - 0.532
+     - 0.699
+     - 0.885
      - ms
      - ds ``power``; row ``settle_time`` (at most 1)
    * - Supply current, bench current included
@@ -365,12 +368,12 @@ Electrode 10 kohm on each input, ``out`` loaded by 1 pF, bench current 50 nA. "d
      - um²
      - ``signoff run signoff/ember_chan.toml``; 443.5 x 434.4 um
 
-The lower corner's minimum is at ss_cold, where the pseudoresistor is 3300 Tohm; below about
+The lower corner's minimum is at ss_cold, where the pseudoresistor is 3300 to 3400 Tohm; below about
 0.001 Hz the channel is in effect DC-coupled through Cin for minutes after a disturbance, which
 ``settle`` clears. The ``ds_noise`` deck's own gain sweep starts at 1 mHz and so found no lower corner
 at ss_cold; the row's ``ac`` deck sweeps from 1 uHz. The untrimmed spread of f_H (88.9 to
-193.9 Hz) is what the trim takes out: after trim every process and bench current lands at 147.28
-to 151.73 Hz at 27 C and 1.8 V, and temperature and supply then move it by the held-code range.
+193.9 Hz) is what the trim takes out: after trim every process and bench current lands at 147.27
+to 151.71 Hz at 27 C and 1.8 V, and temperature and supply then move it by the held-code range.
 The trimmed decks at each corner hold the code found at 27 C and 1.8 V, so their f_H is that of
 the held code at the corner's own temperature and supply: 148.6 Hz (tt), 136.9 Hz (ss_hot),
 158.8 Hz (ss_cold) and 139.8 Hz (ff_hot), from ``ds_noise``.
@@ -429,8 +432,8 @@ another corner come from that corner's ``model_params.json`` in a model bench ru
 given on the ``.model`` line. The model has no mismatch and no supply dependence beyond vcm =
 0.45 vdd and the clipping levels.
 
-The model against the extracted core, from the model bench of ``make datasheet`` (the same
-figures as the ``model`` bench of ``signoff run signoff/ember.toml``), bench current 50 nA:
+The model against the extracted leaves, from the model bench of ``make datasheet``, bench
+current 50 nA:
 
 .. list-table::
    :header-rows: 1
@@ -441,52 +444,61 @@ figures as the ``model`` bench of ``signoff run signoff/ember.toml``), bench cur
      - ss_cold
      - ff_hot
    * - f_H at c = 1, code 5: model / transistors (Hz)
-     - 147.82 / 148.56
-     - 121.04 / 121.43
-     - 139.71 / 140.97
-     - 151.79 / 152.86
+     - 147.42 / 148.57
+     - 120.88 / 121.42
+     - 139.85 / 140.93
+     - 151.99 / 152.85
    * - worst f_H difference over six settings (%, row ``model_fh``, at most 5)
-     - 0.54
-     - 0.39
-     - 0.89
-     - 0.97
+     - 0.83
+     - 0.50
+     - 0.84
+     - 0.64
    * - f_H span, code 15 over code 0: model / transistors (row ``model_span``, 1.7 to 1.94)
-     - 1.8067 / 1.8075
-     - 1.8048 / 1.8044
-     - 1.7951 / 1.7939
-     - 1.8176 / 1.8141
+     - 1.8065 / 1.8078
+     - 1.8046 / 1.8043
+     - 1.7949 / 1.7939
+     - 1.8136 / 1.8141
    * - model's midband gain (dB)
-     - 39.90
-     - 39.81
+     - 39.92
      - 39.82
-     - 39.98
-   * - model's f_low (Hz)
-     - 0.0025
-     - 0.240
-     - 0.00016
-     - 0.313
+     - 39.84
+     - 39.97
+   * - f_low at code 5: model / transistors (Hz)
+     - 0.002410 / 0.002397
+     - 0.2155 / 0.2151
+     - 0.0001219 / 0.0001228
+     - 0.2798 / 0.2790
+   * - f_low difference (%, row ``model_flow``, at most 10)
+     - 0.52
+     - 0.21
+     - 0.75
+     - 0.26
    * - input noise 0.5-150 Hz: model / transistors' ``.noise`` (uVrms)
      - 3.125 / 3.173
-     - 3.524 / 3.477
-     - 2.997 / 3.036
-     - 3.512 / 3.412
+     - 3.513 / 3.478
+     - 2.979 / 3.038
+     - 3.496 / 3.412
    * - THD of 4 mVpp at 10 Hz after the 50 mV step, mean settled (%)
-     - 0.0038
-     - 0.35
+     - 0.0037
+     - 0.31
      - 0.0002
-     - 0.44
+     - 0.40
    * - output DC shift from the rectified tone (mV)
-     - 61.8
-     - 67.7
-     - 60.0
-     - 62.3
+     - 61.1
+     - 65.7
+     - 54.6
+     - 59.6
 
-The model's f_low lies 3 % (tt), 12 % (ss_hot) and 12 % (ff_hot) above the transistors' (0.00240,
-0.215 and 0.279 Hz in the ``ac`` deck at code 5, 1.0 x): its pseudoresistor is an exponential fit
-over +-0.5 V, 18 % off at worst at tt and 53 % at ss_cold, where the element is 3300 Tohm. At
-ss_cold the ``ac`` deck gives 0.000121 Hz against the model's 0.000157 Hz. The output's DC shift comes from the
-pseudoresistors' unequal conduction in their two directions; ``make model-records`` gives it,
-with THD, from 0.1 to 10 mVpp at tt and ff_hot (``doc/model_records.rst``).
+The model's pseudoresistor holds the conductance of the drawn element where it rests in the
+channel, tens of millivolts off 0 V at the cold corners, and keeps the shape of its I-V sweep
+over +-0.5 V, so its f_low lies within 1 % of the transistors' at every corner. The output's DC
+shift comes from the pseudoresistors' unequal conduction in their two directions; ``make
+model-records`` gives it, with THD, from 0.1 to 10 mVpp at tt and ff_hot
+(``doc/model_records.rst``, a run made before the pseudoresistor's fit held its conductance at
+rest). At the 40 crossings of process, supply, temperature and passives (``make
+model-crossings``, ``doc/model_crossings.rst``) the model bench gave its figures at 33 and met
+every row there; the 7 others, all at 0 C, stopped in the transistors' runs (the design notes
+give each).
 
 Deviation from the specification
 --------------------------------

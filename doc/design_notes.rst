@@ -435,6 +435,28 @@ against the extracted core, with ember_wells, ember_dac and ember_cmref as schem
    marks the corner not settled (and exits non-zero): THD 0.30 % at ss_hot and 0.26 % at
    ff_hot, against 0.31 and 0.40 % from the model.
 
+13. Crossings of the model bench (``make model-crossings``), first run: 31 of the 40 crossings
+   gave every figure, and all 9 that failed were at 0 C. Three stopped on an op that fell back
+   on the transient op. At tt, 1.62 V, 0 C, passives high it was the core deck's first op, with
+   the pins at the channel's own levels and every node set from the channel's point. By hand
+   there, the same op
+   converged by Newton at once when the two pseudoresistor wells were held by sources at
+   their nodesets, and failed without them: the wells are the nodes that hang on attoampere
+   currents there. Attempt 7, kept: the core deck holds both wells at the channel's own
+   levels, which are their DC solution when the pins sit at the channel's levels, and the
+   feedback element's conductance at rest is built from its branches at the held well (each
+   half's conductance and the well's total, G1 G2 / (G1 + G2 + Gj), from 1 uHz AC points).
+   That crossing then gave every figure, and at the four corners ``model_flow`` came to
+   0.21 to 0.75 % (3.42 % at ss_cold before). The second run of the crossings gave every
+   figure at 33 of 40 and met every row there. The 7 left, all at 0 C and 1.98 V or fs at
+   1.62 V, stop in decks that the change does not touch, and stay open: the channel deck's
+   noise op falls back on the transient op (tt and fs, passives high), the pseudoresistor
+   sweep's first op does the same with its well free (ss at 1.98 V both ways, fs at 1.62 V
+   low), and at sf, 1.98 V the swept element's current at -10 mV comes out at +4.8e-18 A,
+   below the solver's abstol, which the fit refuses as a wrong sign. The same known start as
+   in the core deck does not serve the sweep, whose well must float to give the element's
+   I-V, nor the channel's noise run, where the wells are the channel's own nodes.
+
 Trim register (``ember_trimreg``)
 ---------------------------------
 

@@ -407,7 +407,12 @@ testbenches 4 and 11). The trim procedure retries its op in the same way inside 
 logs no line for it, so how often it needed the second solver at these points was not counted.
 
 
-The model, logic and flow benches were not run at crossings beyond the four corners. The model
-bench ran at tt, ss_hot, ss_cold and ff_hot, where ss_cold needed a fresh ngspice process with
-KLU for some of the core's operating points (design notes, model 4); the logic bench has no
-corner, and the flow bench times the register at the kit's slow and fast libraries only.
+The model bench ran at the 40 crossings of process (tt, ss, ff, sf, fs), supply (1.62, 1.98 V),
+temperature (0, 70 C) and passives (both low or both high) in ``make model-crossings``
+(``model/crossings.py``), outside CI, with the drawn leaves extracted; the table, failures
+included, is ``doc/model_crossings.rst``. It gave every figure at 33 crossings and met every row
+there. The 7 others, all at 0 C, stopped on an operating point in the transistors' runs (the
+channel's noise run at two, the pseudoresistor sweep at three) or on the sweep's current at
+-10 mV, which lies below the solver's abstol at sf, 1.98 V (two); design notes, model 13. The
+logic bench has no corner, and the flow bench times the register at the kit's slow and fast
+libraries only.

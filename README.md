@@ -122,6 +122,16 @@ runs met every limit: gain 39.76 to 39.97 dB, f_low at most 0.290 Hz, f_H after 
 152.6 Hz, the held code 134.5 to 162.8 Hz, noise at most 3.25 uVrms. At four cold points the
 `ac` deck's first solver missed the operating point and the second one found it.
 
+Two more runs outside CI are on the drawn leaves. `make model-crossings` ran the model bench
+at the same 40 crossings of process, supply, temperature and passives (`doc/model_crossings.rst`):
+33 gave every figure and met every row, and 7, all at 0 C, stopped on an operating point or a
+current below the solver's resolution in the transistors' runs, as the design notes (model 13)
+give. `make thd-settled` recorded the extracted channel for 14.2 s after a 50 mV electrode step
+and a 1 ms settle pulse (`doc/thd_settled.rst`): 4 mVpp at 10 Hz gives 0.30 % THD at ss_hot and
+0.26 % at ff_hot, against the model's 0.31 % and 0.40 %, with the output's mean 61.8 and 55.8 mV
+above its rest. The mean was still drifting by 0.04 and 0.06 mV/s at the end, so neither corner
+counts as settled by the model bench's own test.
+
 ![Gain from inn at tt](doc/plots/ac_tt.png)
 ![Output for a 10 Hz, 1 mVpp input at tt](doc/plots/tran_tt.png)
 
