@@ -10,6 +10,7 @@ file delete -force ember_dac.mag
 load ember_dac
 
 source [file join [file dirname [info script]] draw.tcl]
+source [file join [file dirname [info script]] devices.tcl]
 
 # The groups of units and the drain node that each drives through its switch
 set groups {base 16 b0 1 b1 2 b2 4 b3 8}
@@ -65,12 +66,6 @@ set x_tap0 0.3
 set x_tap1 [expr {$x_rbus + 0.35}]
 # Each switch's drain node runs up its own metal1 level to its bus, the leftmost highest
 set y_level0 [expr {$sw_y + 2.0 + 0.55 * ($n_sw - 1)}]
-
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect m2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
 
 # Contact on a diffusion strip of width w at y, with li, and up to metal1 when m1 is set
 proc dcontact {x y w m1} {
