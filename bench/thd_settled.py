@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """THD of the extracted channel once its mean has settled after a settle pulse, beside the model's (make thd-settled)."""
+import importlib.util
 import os
 import re
 import subprocess
@@ -8,13 +9,17 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-# model/ goes ahead of trim/, since both hold a bench.py
 sys.path.insert(0, str(ROOT / "trim"))
 sys.path.insert(0, str(ROOT / "model"))
-import bench  # noqa: E402
 import crossings  # noqa: E402
 import fit  # noqa: E402
 from ember_trim import Ngspice, TrimError  # noqa: E402
+
+# The model's bench is loaded under a name of its own: trim/ holds a bench.py too, and a module
+# registered as "bench" would stand in for it in every later import.
+_spec = importlib.util.spec_from_file_location("model_bench", ROOT / "model/bench.py")
+bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(bench)
 
 CORNERS = ("ss_hot", "ff_hot")
 OUT = ROOT / "build/thd_settled"

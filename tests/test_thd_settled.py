@@ -1,5 +1,6 @@
 import importlib.util
 import math
+import sys
 from pathlib import Path
 
 import pytest
@@ -13,6 +14,9 @@ spec.loader.exec_module(thd)
 def test_model_bench_is_the_models_not_the_trims():
     assert Path(thd.bench.__file__).parent.name == "model"
     assert hasattr(thd.bench, "BenchError")
+    # and it leaves the name "bench" free for the trim bench's own importers
+    loaded = sys.modules.get("bench")
+    assert loaded is None or Path(loaded.__file__).parent.name != "model"
 
 
 def test_table_keeps_a_failed_corner(tmp_path, monkeypatch):
