@@ -228,9 +228,9 @@ cell's own configuration come from one ``signoff run`` of it, on that cell's ext
        plan's bound of 1.6 rested on a faulted ratio of 23/16; the fault gives 27/16, and
        its span came out at 1.594, so the row is 1.7 to 1.94 (design notes, model 5).
      - ``model_span`` at every corner; the ``[[fault]]`` ``dac_bit3_in_the_model``
-     - Span 1.7951 (ss_cold) to 1.8135 in ``signoff run signoff/ember.toml`` with the leaves
-       drawn, where the fault gave 1.5857 (ss_cold) to 1.5993, under the row at every corner,
-       and is caught. (Before the DAC was drawn: 1.7951 to 1.8176, the fault 1.5857 to
+     - Span 1.7949 (ss_cold) to 1.8136 in the ``signoff run signoff/ember.toml`` of the final
+       ``.ci/run``, with the leaves drawn, where the fault gave 1.5766 (ss_cold) to 1.5991,
+       under the row at every corner, and is caught. (Before the DAC was drawn: 1.7951 to 1.8176, the fault 1.5857 to
        1.602.)
    * - M2
      - medium
@@ -260,8 +260,8 @@ cell's own configuration come from one ``signoff run`` of it, on that cell's ext
      - i_out = I_max tanh(Gm vid / I_max), Gm = (Gm/I) I_ota, both from block runs of the
        extracted core.
      - ``model_fh`` at every corner
-     - Worst f_H difference over the six settings 0.290 to 0.934 % (ss_cold), at most 5 %,
-       in ``signoff run signoff/ember.toml`` with the leaves drawn.
+     - Worst f_H difference over the six settings 0.501 to 0.841 % (ss_cold), at most 5 %,
+       in the ``signoff run signoff/ember.toml`` of the final ``.ci/run``, leaves drawn.
    * - M5
      - low
      - A 2 q I shot noise on the pseudoresistor's net current vanishes at 0 V, where the
@@ -296,7 +296,7 @@ cell's own configuration come from one ``signoff run`` of it, on that cell's ext
        ``ember_caps.toml`` and ``ember_chan.toml``
      - In ``signoff run signoff/ember.toml`` with the leaves drawn: fault 1 put f_low at
        14.24 Hz at ss_hot (outside at three corners), fault 2 gave a span of 1.6876 on the
-       drawn DAC and 1.5857 to 1.5993 on ``model_span``, all caught. ``ember_dac.toml`` caught
+       drawn DAC and 1.5766 to 1.5991 on ``model_span`` (final ``.ci/run``), all caught. ``ember_dac.toml`` caught
        fault 2 at 1.6876, and ``ember_core.toml``, ``ember_caps.toml`` and ``ember_chan.toml``
        caught the missing Cin unit by LVS.
    * - W3

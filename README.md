@@ -35,7 +35,9 @@ overload recovery.
 
 Every figure below comes from one `signoff run signoff/ember.toml` (SIGNOFF PASS: all 32 rows met at every
 corner and all four planted faults caught, in 25.5 min on 8 cores while other runs shared them), at the corner
-named. `signoff/pending` still holds the capacitor deviation below, a departure from the
+named, except the four model rows and the model's fault figures, which come from the same command in the
+final `.ci/run` (SIGNOFF PASS, made after the model bench's last change; the whole of that CI run took
+24.7 min on 8 cores). `signoff/pending` still holds the capacitor deviation below, a departure from the
 specification's values that no row of this run judges.
 In that run the drawn leaves `ember_core`, `ember_dac` and `ember_cmref` are simulated from their
 layouts as Magic extracts them (devices and wiring capacitance; wire resistance is not
@@ -67,10 +69,10 @@ with them low.
 | Upper corner after trim at every corner, 0.7 x (own row, `trim`) | 142.5 to 157.5 Hz | 148.58 Hz | tt | 148.58 to 150.13 Hz | extracted leaves |
 | Upper corner after trim at every corner, 1.3 x (own row, `trim`) | 142.5 to 157.5 Hz | 147.27 Hz | tt | 147.27 to 151.52 Hz | extracted leaves |
 | DAC span, I(ib) at code 15 over code 0 (own row, `blk_dac`) | 1.918 to 1.957 | 1.9376 | tt | 1.9375 to 1.9376 | extracted DAC alone |
-| Model against the transistors: worst f_H difference over six trim settings (`model`) | at most 5 % | 0.934 % | ss_cold | 0.290 to 0.934 % | model and extracted leaves |
-| Model's f_H span, code 15 over code 0 at c = 1 (own row, `model`) | 1.7 to 1.94 | 1.7951 | ss_cold | 1.7951 to 1.8135 | model |
-| Model against the transistors: f_low difference at code 5, c = 1 (own row, `model`) | at most 10 % | 3.42 % | ss_cold | 0.044 to 3.42 % | model and extracted leaves |
-| Model: THD of 4 mVpp at 10 Hz after a 50 mV electrode step (`model`, stretch) | at most 1 % | 0.40 % | ff_hot | 0.0002 to 0.40 % | model |
+| Model against the transistors: worst f_H difference over six trim settings (`model`) | at most 5 % | 0.841 % | ss_cold | 0.501 to 0.841 % | model and extracted leaves |
+| Model's f_H span, code 15 over code 0 at c = 1 (own row, `model`) | 1.7 to 1.94 | 1.7949 | ss_cold | 1.7949 to 1.8136 | model |
+| Model against the transistors: f_low difference at code 5, c = 1 (own row, `model`) | at most 10 % | 0.751 % | ss_cold | 0.207 to 0.751 % | model and extracted leaves |
+| Model: THD of 4 mVpp at 10 Hz after a 50 mV electrode step (`model`, stretch) | at most 1 % | 0.399 % | ff_hot | 0.0002 to 0.399 % | model |
 | Trim register: failed checks of its three benches (`logic`) | 0 | 0 | | 0 of 166,458 testbench checks; write deck 9,315 points | RTL, and the model |
 | Trim register: unknown bits after reset, Icarus (`logic`) | 0 | 0 | | | RTL |
 | Trim register: worst setup or hold slack, slow corner (`flow`) | at least 0 | 1.001 ns | hold | setup 10.728 ns | routed, sky130hd |
@@ -97,7 +99,7 @@ the model is never fitted to the channel's f_H. The logic rows come from RTL sim
 and Icarus) and from the register writing two codes into the model through ngspice's `d_cosim`;
 the flow rows from the stock OpenROAD flow on sky130hd, re-timed at each corner from parasitics
 extracted at that corner's RC, with a 5 % derate. Planted fault 2 (DAC bit 3 as 4 units) is caught
-on both `dac_span` (1.6876 at every corner) and `model_span` (1.5857 to 1.5993, under 1.7 at every
+on both `dac_span` (1.6876 at every corner) and `model_span` (1.5766 to 1.5991, under 1.7 at every
 corner), and planted fault 4 (the word shifted LSB first) on `logic_bench` (99,283 failures).
 
 What stays open is listed, with its reason, in `signoff/pending`, which CI prints.
