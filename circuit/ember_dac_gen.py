@@ -1,10 +1,5 @@
-"""Types out circuit/ember_dac.spice: every DAC unit is its own stack of long devices.
-
-layout/ember_dac.tcl draws each stack folded into strips of five devices (a 14-device unit as
-5 + 5 + 4, the 39-segment stack as seven strips of 5 and one of 4), so device k of a stack sits
-in strip k // 5. The folding keeps each stack one series chain from its drain to vss, so the node
-order here is the drawn one. The block's two dummy strips are typed in too (W4).
-"""
+"""Types out circuit/ember_dac.spice: every DAC unit is its own stack of long devices, with the
+drawn block's two dummy strips."""
 import sys
 SEG = 14          # series devices per unit
 STRIP = 5         # devices per drawn strip

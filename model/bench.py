@@ -279,15 +279,15 @@ def op(session):
         raise BenchError("an operating point failed (ngspice fell back on its transient op)")
 
 
-CORE_NODE = re.compile(r"^xchan\.(xcore\.[a-z0-9_]+|ib|wellp|welln) = (\S+)$", re.IGNORECASE)
+CORE_NODE = re.compile(r"^xchan\.(xcore\.[a-z0-9_]+|ib)$", re.IGNORECASE)
 
 
 NODE_LEVEL = re.compile(r"^([a-z][a-z0-9_.]*) = (\S+)$", re.IGNORECASE)
 
 
-def node_levels(lines):
-    """Every node's level from `print all` after an op; branch currents and device-internal
-    nodes (names with #) are left out."""
+def printed_levels(lines):
+    """Every "name = value" line of `print all`; branch currents and device-internal nodes
+    (names with #) are left out."""
     levels = {}
     for line in lines:
         match = NODE_LEVEL.match(line.strip())
@@ -296,6 +296,12 @@ def node_levels(lines):
                 levels[match.group(1)] = float(match.group(2))
             except ValueError as error:
                 raise BenchError(f"garbled node voltage: {line.strip()!r}") from error
+    return levels
+
+
+def node_levels(lines):
+    """Every node's level from `print all` after an op."""
+    levels = printed_levels(lines)
     for pin in ("xp", "xn", "out", "vcm"):
         if pin not in levels:
             raise BenchError(f"the channel's operating point lacks {pin}")
@@ -306,17 +312,12 @@ def channel_start(lines):
     """The channel's node voltages as names of the core deck, from `print all` after its op:
     every node inside the core, the bias input ib, and the two wells."""
     start = {}
-    for line in lines:
-        match = CORE_NODE.match(line.strip())
+    for name, value in printed_levels(lines).items():
+        match = CORE_NODE.match(name)
         if match:
-            try:
-                start[match.group(1)] = float(match.group(2))
-            except ValueError as error:
-                raise BenchError(f"garbled node voltage: {line.strip()!r}") from error
-    for line in lines:
-        fields = line.split()
-        if len(fields) == 3 and fields[0] in ("wellp", "welln") and fields[1] == "=":
-            start[fields[0]] = float(fields[2])
+            start[match.group(1)] = value
+        elif name.lower() in WELLS:
+            start[name.lower()] = value
     missing = {"ib", "wellp", "welln"} - set(start)
     if missing or not any(name.startswith("xcore.") for name in start):
         raise BenchError(f"the channel's operating point lacks {sorted(missing) or 'the core'}")
