@@ -37,7 +37,7 @@ Every figure below comes from one `signoff run signoff/ember.toml` (SIGNOFF PASS
 corner and all four planted faults caught, in 25.5 min on 8 cores while other runs shared them), at the corner
 named, except the four model rows and the model's fault figures, which come from the same command in the
 final `.ci/run` (SIGNOFF PASS, made after the model bench's last change; the whole of that CI run took
-24.7 min on 8 cores). `signoff/pending` still holds the capacitor deviation below, a departure from the
+25.1 min on 8 cores). `signoff/pending` still holds the capacitor deviation below, a departure from the
 specification's values that no row of this run judges.
 In that run the drawn leaves `ember_core`, `ember_dac` and `ember_cmref` are simulated from their
 layouts as Magic extracts them (devices and wiring capacitance; wire resistance is not
