@@ -23,7 +23,7 @@ BUILD = ROOT / "build/datasheet"
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot")
 MULTIPLIERS = {"0p7": 0.7, "1p0": 1.0, "1p3": 1.3}
 NOMINAL_BENCH_A = 50e-9
-TRIMMED_BENCHES = ("ds_rejection", "ds_noise", "ds_thd", "ds_recovery", "power")
+TRIMMED_BENCHES = ("ds_rejection", "ds_noise", "ds_thd", "ds_recovery", "power", "ds_power_up")
 UNTRIMMED_BENCHES = ("ac",)
 
 

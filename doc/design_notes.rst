@@ -218,6 +218,21 @@ Testbenches and the trim procedure
     they measure, so v(vdd) was not there, the check could not read it and failed closed at
     every corner. Both decks now save v(vdd); their figures at tt did not move (39.938 dB,
     4.1575 %).
+15. The ``power`` deck draws the bench current as an ideal 50 nA source from t = 0, so the DAC's
+    gates are charged before vdd rises, and it judges ``xp`` to 5 mV but ``out`` only to 100 mV of
+    ``vcm``. Neither shows whether the channel works after the release. The loop carries xp - xn
+    at the release to ``out`` times (Cin + Cf)/Cf = 101, and the pseudoresistor then holds that
+    error. In ``bench/ds_power_up.sp`` vdd, the bench current, the trim pins and ``settle`` rise
+    together in 10 us. With its hold set to 1 ms at ss_cold, xn was still 0.49 mV from xp at the
+    release, and ``out`` ended 50.8 mV below ``vcm``. The slowest case run, ss_cold with a 0.7 x
+    bench current (c 0, code 15), brought xn within 0.1 mV of xp 1.51 ms after the ramp began. The
+    deck holds ``settle`` for 3 ms, about twice that, checks that xn is within 0.1 mV of xp at the
+    release, then judges ``out`` against ``vcm`` (10 mV) and the move of ``xp`` (5 mV) 5 ms later,
+    and the datasheet states the hold. The gain after each start was taken once from copies of the
+    deck, not kept, that add a 20 Hz, 1 mVpp tone on both electrodes from 10 ms on, run to 210 ms
+    with a 50 us step limit and read the tone over the last 100 ms with
+    ``bench/measure/tone.ctl``: 39.82 dB at ss_cold after the 1 ms and the 3 ms hold, 38.61 dB
+    (ss_cold) and 38.68 dB (tt) with the ``settle`` pulse left out.
 
 Layout
 ------

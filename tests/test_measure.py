@@ -158,3 +158,62 @@ def test_thd_without_out_prints_no_figure():
     figures, output = run("thd_missing_out.sp")
     assert "thd_pct" not in figures
     assert "Error" in output
+
+
+# Power-up: settling with settle held, then out against vcm and xp after the release
+
+def power_up(tmp_path, out_at=0.8, out_after=0.803, xp_after=0.801, sign=1, gap_at=0, drop=None):
+    text = (CASES / "power_up_template.sp").read_text()
+    if drop:
+        text = text.replace(drop, "")
+    deck = tmp_path / "power_up.sp"
+    deck.write_text(text.replace("{out_at}", str(out_at)).replace("{out_after}", str(out_after))
+                    .replace("{xp_after}", str(xp_after)).replace("{sign}", str(sign))
+                    .replace("{gap_at}", str(gap_at)))
+    return run(deck)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_power_up_settling_and_release(tmp_path, sign):
+    figures, output = power_up(tmp_path, sign=sign)
+    assert "error" not in output
+    assert figures["out_settle_ms"] == pytest.approx(1.2, abs=0.02)
+    assert figures["xp_settle_ms"] == pytest.approx(2.0, abs=0.02)
+    assert figures["xn_xp_settle_ms"] == pytest.approx(2.5, abs=0.02)
+    assert figures["out_vcm_mv"] == pytest.approx(3.0, abs=0.05)
+    assert figures["xp_shift_mv"] == pytest.approx(1.0, abs=0.05)
+
+
+@pytest.mark.parametrize("out_after, offset", [(0.75, -50.0), (0.85, 50.0)])
+def test_power_up_output_off_vcm_after_release_fails(tmp_path, out_after, offset):
+    figures, output = power_up(tmp_path, out_after=out_after)
+    assert figures["out_vcm_mv"] == pytest.approx(offset, abs=0.05)
+    assert "error: power_up: out more than 10 mV" in output
+
+
+@pytest.mark.parametrize("out_at", [0.78, 0.82])
+def test_power_up_output_not_settled_at_release_fails(tmp_path, out_at):
+    figures, output = power_up(tmp_path, out_at=out_at, out_after=out_at)
+    assert "out_settle_ms" not in figures
+    assert "error: power_up: out still more than 10 mV" in output
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_power_up_inputs_apart_at_release_fail(tmp_path, sign):
+    figures, output = power_up(tmp_path, sign=sign, gap_at=0.2e-3)
+    assert "xn_xp_settle_ms" not in figures
+    assert "error: power_up: xn more than 0.1 mV from xp" in output
+
+
+@pytest.mark.parametrize("xp_after, shift", [(0.792, -8.0), (0.808, 8.0)])
+def test_power_up_xp_moving_after_release_fails(tmp_path, xp_after, shift):
+    figures, output = power_up(tmp_path, xp_after=xp_after)
+    assert figures["xp_shift_mv"] == pytest.approx(shift, abs=0.05)
+    assert "error: power_up: xp moved" in output
+
+
+@pytest.mark.parametrize("line", ["let pu_xp = v(x_p)\n", "let pu_xn = v(x_n)\n"])
+def test_power_up_without_an_input_is_an_error(tmp_path, line):
+    figures, output = power_up(tmp_path, drop=line)
+    assert "xp_settle_ms" not in figures
+    assert "error" in output.lower()
