@@ -233,6 +233,11 @@ Testbenches and the trim procedure
     with a 50 us step limit and read the tone over the last 100 ms with
     ``bench/measure/tone.ctl``: 39.82 dB at ss_cold after the 1 ms and the 3 ms hold, 38.61 dB
     (ss_cold) and 38.68 dB (tt) with the ``settle`` pulse left out.
+16. The ``trim`` bench ran past its 10-minute time-out at ff_hot, both in ``bench/datasheet.py``
+    beside three other trims and alone (``signoff sim signoff/ember.toml trim --corner ff_hot
+    --samples 0``), where 7 of its 9 held points were done at 10 minutes. The same bench at tt
+    took 7.9 minutes alone. Its time-out in ``signoff/ember.toml`` is now 20 minutes; the bench
+    and its figures are unchanged.
 
 Layout
 ------
