@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was designed, and its findings are R1 to R16. A second
 review of the plan added S1 to S4, a review of the coarse trim added C1 and C2, a review of
 the plan for the model, the trim register and its flow added M1 to M5, and a review of the plan
-to draw the whole channel added W1 to W5. Each row gives the failing case, its severity, the fix
+to draw the whole channel added W1 to W5. P1 is a later finding on power-up, whose figures come
+from ``make datasheet``. Each row gives the failing case, its severity, the fix
 or the reason for none, the test or run that covers it, and the result now. Unless a row says
 otherwise, the results come from one ``signoff run signoff/ember.toml`` in which ``ember_core``,
 ``ember_dac`` and ``ember_cmref`` are their drawn layouts as Magic extracts them (devices and
@@ -330,6 +331,13 @@ cell's own configuration come from one ``signoff run`` of it, on that cell's ext
      - ``cmref_level`` and ``cmref_divider`` in ``ember_cmref.toml``, at every corner
      - vcm - 0.45 vdd from -1.09 mV (ss_cold) to +1.15 mV (ff_hot), within 10 mV; divider
        current 54.3 to 89.8 nA, at most 100 nA; SIGNOFF PASS on the extracted cell.
+   * - P1
+     - high
+     - 1 ms ``settle`` hold, bench current rising with vdd: ``out`` 50.8 mV off ``vcm`` at
+       ss_cold; ``power`` missed it.
+     - ``ds_power_up``: 3 ms hold, ``out`` judged; the datasheet states the hold.
+     - ``ds_power_up``
+     - ``out`` within 2.8 mV of ``vcm`` at every corner.
 
 Crossings of the ranges
 -----------------------
