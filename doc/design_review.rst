@@ -337,7 +337,7 @@ cell's own configuration come from one ``signoff run`` of it, on that cell's ext
        ss_cold; ``power`` missed it.
      - ``ds_power_up``: 3 ms hold, ``out`` judged; the datasheet states the hold.
      - ``ds_power_up``
-     - ``out`` within 2.8 mV of ``vcm`` at every corner.
+     - ``out`` at most 2.82 mV from ``vcm`` at every corner.
 
 Crossings of the ranges
 -----------------------

@@ -29,14 +29,14 @@ two), so CL is 24 to 30 pF, and the nominal setting c = 1 gives 26 pF. The trim 
 search at c = 1 and steps c down from code 15 or up from code 0 when the range runs out there,
 keeping the setting closest to 150 Hz. The lower corner is set by the feedback pseudoresistor
 against Cf. The `settle` switches short both pseudoresistors, for power-up and for overload
-recovery. At power-up `settle` must be held high for at least 3 ms after vdd and the bench
-current are up. A 1 ms hold fails at ss_cold when the bench current rises with vdd: `out` was
-left 50.8 mV below `vcm`, though the 20 Hz gain stayed at 39.82 dB. Without `settle`, `out` was
-321 to 342 mV from `vcm` 8 ms after the supply ramp, and the 20 Hz gain was 38.61 dB at ss_cold
-and 38.68 dB at tt. Either error leaks away only through the pseudoresistors, whose small-signal
-Cf R is 66 s at tt and 22 minutes at ss_cold. After the 3 ms hold `out` was within 2.8 mV of
-`vcm` at every corner. These figures come from the power-up deck `bench/ds_power_up.sp` on the extracted
-leaves, and the datasheet's Function section gives its runs.
+recovery. At power-up `settle` must be held high for at least 3 ms after vdd and the bench current
+are up. A 1 ms hold fails at ss_cold when the bench current rises with vdd: `out` was left 50.8 mV
+below `vcm`, though the 20 Hz gain stayed at 39.82 dB. Without `settle`, `out` was 321 to 342 mV
+from `vcm` 8 ms after the supply ramp, and the 20 Hz gain was 38.61 dB at ss_cold and 38.68 dB at
+tt. Either error leaks away only through the pseudoresistors, whose small-signal Cf R is 66 s at
+tt and 22 minutes at ss_cold. After the 3 ms hold `out` was at most 2.82 mV from `vcm` at every
+corner. These figures come from the power-up deck `bench/ds_power_up.sp` on the extracted leaves,
+and the datasheet's Function section gives its runs.
 
 ## Results
 
