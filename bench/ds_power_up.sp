@@ -7,7 +7,7 @@ vsupply vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 vsettle settled 0 dc 0
 vep ep 0 dc {0.45*vdd}
 ven en 0 dc {0.45*vdd}
-.save v(xp) v(xn) v(out) v(vcm)
+.save v(xp) v(xn) v(out) v(vcm) v(vdd)
 
 .control
 * The hold runs from the end of the ramp. It is about twice the slowest settling of xn onto xp
@@ -34,6 +34,7 @@ echo "hold_ms = $&hold_ms"
 let pu_out = v(out) - v(vcm)
 let pu_xp = v(xp)
 let pu_xn = v(xn)
+let pu_vcm = v(vcm) - 0.45*v(vdd)
 let pu_release = release
 let pu_end = end_time
 source bench/measure/power_up.ctl

@@ -227,10 +227,11 @@ Testbenches and the trim procedure
     release, and ``out`` ended 50.8 mV below ``vcm``. The slowest case run, ss_cold with a 0.7 x
     bench current (c 0, code 15), brought xn within 0.1 mV of xp 1.51 ms after the ramp began. The
     deck holds ``settle`` for 3 ms, about twice that, checks that xn is within 0.1 mV of xp at the
-    release, then judges ``out`` against ``vcm`` (10 mV) and the move of ``xp`` (5 mV) 5 ms later,
-    and the datasheet states the hold. The gain after each start was taken once from copies of the
-    deck, not kept, that add a 20 Hz, 1 mVpp tone on both electrodes from 10 ms on, run to 210 ms
-    with a 50 us step limit and read the tone over the last 100 ms with
+    release, then judges ``out`` against ``vcm`` (10 mV), the move of ``xp`` (5 mV) and ``vcm``
+    against 0.45 vdd (20 mV, the linear-point check's window, because the loop follows a collapsed
+    reference) 5 ms later, and the datasheet states the hold. The gain after each start was taken
+    once from copies of the deck, not kept, that add a 20 Hz, 1 mVpp tone on both electrodes from
+    10 ms on, run to 210 ms with a 50 us step limit and read the tone over the last 100 ms with
     ``bench/measure/tone.ctl``: 39.82 dB at ss_cold after the 1 ms and the 3 ms hold, 38.61 dB
     (ss_cold) and 38.68 dB (tt) with the ``settle`` pulse left out.
 16. The ``trim`` bench ran past its 10-minute time-out at ff_hot, both in ``bench/datasheet.py``

@@ -162,14 +162,15 @@ def test_thd_without_out_prints_no_figure():
 
 # Power-up: settling with settle held, then out against vcm and xp after the release
 
-def power_up(tmp_path, out_at=0.8, out_after=0.803, xp_after=0.801, sign=1, gap_at=0, drop=None):
+def power_up(tmp_path, out_at=0.8, out_after=0.803, xp_after=0.801, sign=1, gap_at=0, vdd=1.78,
+             drop=None):
     text = (CASES / "power_up_template.sp").read_text()
     if drop:
         text = text.replace(drop, "")
     deck = tmp_path / "power_up.sp"
     deck.write_text(text.replace("{out_at}", str(out_at)).replace("{out_after}", str(out_after))
                     .replace("{xp_after}", str(xp_after)).replace("{sign}", str(sign))
-                    .replace("{gap_at}", str(gap_at)))
+                    .replace("{gap_at}", str(gap_at)).replace("{vdd}", str(vdd)))
     return run(deck)
 
 
@@ -212,8 +213,21 @@ def test_power_up_xp_moving_after_release_fails(tmp_path, xp_after, shift):
     assert "error: power_up: xp moved" in output
 
 
+# 0.8 V is 0.45 of 1.78 V; at 1.62 V it is 71 mV high and at 1.95 V 77.5 mV low
+@pytest.mark.parametrize("vdd", [1.62, 1.95])
+def test_power_up_reference_off_either_side_fails(tmp_path, vdd):
+    figures, output = power_up(tmp_path, vdd=vdd)
+    assert figures["out_vcm_mv"] == pytest.approx(3.0, abs=0.05)
+    assert "error: power_up: vcm" in output
+
+
 @pytest.mark.parametrize("line", ["let pu_xp = v(x_p)\n", "let pu_xn = v(x_n)\n"])
 def test_power_up_without_an_input_is_an_error(tmp_path, line):
     figures, output = power_up(tmp_path, drop=line)
     assert "xp_settle_ms" not in figures
     assert "error" in output.lower()
+
+
+def test_power_up_without_the_reference_is_an_error(tmp_path):
+    figures, output = power_up(tmp_path, drop="let pu_vcm = v(vcm) - 0.45*v(vdd)\n")
+    assert "error: power_up: vcm" in output

@@ -1,6 +1,7 @@
 *ng_script
 * power-up with settle held: when xp and out settled, and where they stand after the release
-* Inputs: pu_out (out - vcm), pu_xp, pu_xn, pu_release and pu_end, every time counted from t = 0.
+* Inputs: pu_out (out - vcm), pu_xp, pu_xn, pu_vcm (vcm - 0.45 vdd), pu_release and pu_end,
+* every time counted from t = 0, with the run ending at pu_end.
 * The loop carries xp - xn at the release to out times (Cin + Cf)/Cf = 101, so xn has to be
 * within 0.1 mV of xp by then; xn_xp_settle_ms says when it was.
 let pu_xp_at = -1
@@ -58,5 +59,13 @@ if abs(pu_out_end) gt 10m
 end
 if abs(pu_xp_end - pu_xp_at) gt 5m
   echo "error: power_up: xp moved by more than 5 mV after the release"
+  quit 1
+end
+
+* The loop follows a collapsed reference, so vcm gets the linear-point check's own window.
+let pu_vcm_end = 1
+let pu_vcm_end = pu_vcm[length(pu_vcm) - 1]
+if abs(pu_vcm_end) gt 20m
+  echo "error: power_up: vcm $&pu_vcm_end V from 0.45 vdd at the end"
   quit 1
 end
