@@ -4,8 +4,10 @@
 The trim bench first finds each process's full code at 27 C and 1.8 V. The datasheet decks then
 run at each corner with the 1.0 x code of that corner's process written to the trim pins, and the
 ac deck runs untrimmed (c 1, code 5) at 0.7, 1.0 and 1.3 x. The model bench gives f_H against
-the code for the model and the transistors. Every run's figures, and every run that printed
-none, go to doc/datasheet_results.rst; the curves' data stay in build/datasheet.
+the code for the model and the transistors. The power-up deck also runs at ss_cold with a 0.7 x
+bench current and that current's code, the slowest start that the datasheet runs. Every run's
+figures, and every run that printed none, go to doc/datasheet_results.rst; the curves' data stay
+in build/datasheet.
 """
 import argparse
 import csv
@@ -25,6 +27,8 @@ MULTIPLIERS = {"0p7": 0.7, "1p0": 1.0, "1p3": 1.3}
 NOMINAL_BENCH_A = 50e-9
 TRIMMED_BENCHES = ("ds_rejection", "ds_noise", "ds_thd", "ds_recovery", "power", "ds_power_up")
 UNTRIMMED_BENCHES = ("ac",)
+# the slowest start: the power-up deck at this corner with a 0.7 x bench current, trimmed at it
+LOW_CURRENT_BENCH, LOW_CURRENT_CORNER, LOW_CURRENT_LABEL = "ds_power_up", "ss_cold", "0p7"
 
 
 def full_code(figures, label="1p0"):
@@ -33,6 +37,28 @@ def full_code(figures, label="1p0"):
         return int(float(figures[f"coarse_i{label}"])), int(float(figures[f"code_i{label}"]))
     except (KeyError, ValueError) as error:
         raise SystemExit(f"error: datasheet: the trim run gave no full code for {label} ({error})")
+
+
+def datasheet_corners(trims):
+    """The datasheet's corners from the trim runs: each corner trimmed at 1.0 x, untrimmed at each
+    bench current, and the slowest start's corner trimmed at its own bench current."""
+    runs = {corner: figures for _, corner, figures, _ in trims}
+    if sorted(runs) != sorted(CORNERS) or len(trims) != len(CORNERS):
+        raise SystemExit(f"error: datasheet: trim runs at {sorted(runs)}, not one at each of {list(CORNERS)}")
+    codes = {corner: full_code(figures) for corner, figures in runs.items()}
+    corners = []
+    for corner in CORNERS:
+        coarse, code = codes[corner]
+        corners.append((corner, corner, {"trim_code": code, "coarse_code": coarse}))
+        for label, multiplier in MULTIPLIERS.items():
+            corners.append((f"{corner}_untrimmed_i{label}", corner,
+                            {"trim_code": 5, "coarse_code": 1, "ibench": round(multiplier * NOMINAL_BENCH_A, 12)}))
+    low_coarse, low_code = full_code(runs[LOW_CURRENT_CORNER], LOW_CURRENT_LABEL)
+    low_current = f"{LOW_CURRENT_CORNER}_trimmed_i{LOW_CURRENT_LABEL}"
+    corners.append((low_current, LOW_CURRENT_CORNER,
+                    {"trim_code": low_code, "coarse_code": low_coarse,
+                     "ibench": round(MULTIPLIERS[LOW_CURRENT_LABEL] * NOMINAL_BENCH_A, 12)}))
+    return corners, low_current
 
 
 def toml_value(value):
@@ -129,19 +155,12 @@ def main():
     # trim and the model bench, on the channel's own configuration
     trims = run_all(channel.relative_to(ROOT), [("trim", corner) for corner in CORNERS], args.jobs)
     models = run_all(channel.relative_to(ROOT), [("model", corner) for corner in CORNERS], args.jobs)
-    codes = {corner: full_code(figures) for _, corner, figures, _ in trims}
-
-    # the datasheet corners: trimmed at 1.0 x, and untrimmed at each bench current
-    corners = []
-    for corner in CORNERS:
-        coarse, code = codes[corner]
-        corners.append((corner, corner, {"trim_code": code, "coarse_code": coarse}))
-        for label, multiplier in MULTIPLIERS.items():
-            corners.append((f"{corner}_untrimmed_i{label}", corner,
-                            {"trim_code": 5, "coarse_code": 1, "ibench": round(multiplier * NOMINAL_BENCH_A, 12)}))
+    corners, low_current = datasheet_corners(trims)
     config = write_config(BUILD / "datasheet.toml", corners)
     jobs = [(bench, corner) for bench in TRIMMED_BENCHES for corner in CORNERS]
-    jobs += [(bench, name) for bench in UNTRIMMED_BENCHES for name, base, params in corners if name != base]
+    jobs += [(LOW_CURRENT_BENCH, low_current)]
+    jobs += [(bench, name) for bench in UNTRIMMED_BENCHES for name, base, params in corners
+             if "_untrimmed_" in name]
     results = run_all(config, jobs, args.jobs)
 
     # every figure, for the plots
@@ -158,8 +177,10 @@ def main():
             f"{drawn} as their drawn layouts extracted by Magic and {schematic} as schematics, under the",
             "schematic top. Figures are as ``signoff sim`` printed them. The trim bench found each process's full",
             "code at 27 C and 1.8 V; every other deck but the untrimmed ac runs has the 1.0 x code of its",
-            "corner's process on the trim pins. A row named failed gives the last line of a run that printed",
-            "no figure or exited with an error.", ""]
+            "corner's process on the trim pins, and the power-up deck's column "
+            f"``{low_current}`` has a {MULTIPLIERS[LOW_CURRENT_LABEL]} x bench",
+            f"current with the {LOW_CURRENT_LABEL.replace('p', '.')} x code. A row named failed gives the "
+            "last line of a run that printed no figure or exited with an error.", ""]
     text += results_table("Trim bench", trims)
     text += results_table("Model bench", models)
     for bench in TRIMMED_BENCHES + UNTRIMMED_BENCHES:

@@ -47,30 +47,25 @@ makes from the tester's bench current, so the fine code moves the upper corner; 
 setting switches 0 to 3 units of CL. Two ``settle`` switches short the pseudoresistors for
 power-up and for recovery from an overload.
 
-``settle`` must be held high at power-up for at least 3 ms after vdd and the bench current are
-up. While it is high, the switches pull ``xp`` and ``xn`` to ``vcm`` and the loop brings ``out``
-there, once the bench current has charged the DAC's gates and the biases are up. At the release
-the loop carries what is left of xp - xn to ``out`` a hundred times over ((Cin + Cf)/Cf = 101),
-and the pseudoresistor then holds that error, so xn has to be within about 0.1 mV of xp by then.
-With the 3 ms hold the ``ds_power_up`` deck meets its checks at every corner (electrical
-characteristics below). The slowest case run, ss_cold with a 0.7 x bench current and its trim
-(c 0, code 15, in a ``signoff sim`` of the same deck), brought xn within 0.1 mV of xp 1.51 ms
-after the ramp began, so the hold is about twice that.
+``settle`` must be held high at power-up for at least 4 ms after vdd and the bench current are up.
+While it is high, the switches pull ``xp`` and ``xn`` to ``vcm`` and the loop brings ``out`` there,
+once the bench current has charged the DAC's gates and the biases are up. At the release the loop
+carries what is left of xp - xn to ``out`` a hundred times over ((Cin + Cf)/Cf = 101), and the
+pseudoresistor then holds that error, so xn has to be within about 0.1 mV of xp by then. The
+``ds_power_up`` deck starts from a chip that was off: every node is at 0 V when the run begins, the
+electrodes stay at 0 V (a body at vss, which the AC-coupled inputs allow), and vdd, the bench
+current, the trim pins and ``settle`` rise together in 10 us. With the 4 ms hold it meets its checks
+at every corner (electrical characteristics below). The slowest case run, ss_cold with a 0.7 x bench
+current and its trim (c 0, code 15; the ``ss_cold_trimmed_i0p7`` column of the deck's datasheet
+runs), brought xn within 0.1 mV of xp 1.96 ms after the ramp began, so the hold is about twice that.
 
-Shorter holds leave the channel off its point. In ``bench/ds_power_up.sp`` on the extracted
-leaves, vdd, the bench current, the trim pins and ``settle`` rise together in 10 us. A 1 ms hold
-fails at ss_cold when the bench current rises with vdd: run with its hold set to 1 ms, the deck
-left ``out`` 50.8 mV below ``vcm``, five times the 10 mV of the recovery figure, because xn was
-still 0.49 mV from xp at the release. Run with its ``settle`` pulse left out, ``out`` was 321 mV
-below ``vcm`` at ss_cold, 335 mV below at tt and 342 mV above at ff_hot 8 ms after the ramp, with
-``xp`` and ``xn`` at 1.06 to 1.17 V. Either error leaks away only through the pseudoresistors,
-whose small-signal Cf R is about 66 s at tt and 22 minutes at ss_cold (from the lower corners of
-2.4 and 0.12 mHz); that recovery was not simulated. The gain was measured once in copies of the
-deck that add a 20 Hz, 1 mVpp tone on the electrodes from 10 ms on, with a 50 us step limit, over
-110 to 210 ms. At ss_cold it was 39.82 dB after the 1 ms hold, as after the 3 ms hold, so the
-short hold costs the output's DC level but not the gain. Without ``settle`` it was 38.61 dB at
-ss_cold and 38.68 dB at tt, 1.2 dB below the settled channel and within 0.2 dB of the
-specification's 38.5 dB, with ``out`` still 388 and 323 mV below ``vcm`` at 10 ms.
+A shorter hold, or no ``settle`` pulse, leaves the channel off its point. From a chip that was off,
+a 1 ms hold at ss_cold leaves ``out`` at the rail and the 20 Hz gain far below the specification's
+38.5 dB, and a start without ``settle`` leaves the gain below 38.5 dB at tt and ss_cold. Neither
+case is among the datasheet's runs; in the deck's ss_cold run at 1.0 x, xn came within 0.1 mV of xp
+for good only 1.53 ms after the ramp began. Such an error leaks away only through the
+pseudoresistors, whose small-signal Cf R is about 66 s at tt and 22 minutes at ss_cold (from the
+lower corners of 2.4 and 0.12 mHz); that recovery was not simulated.
 
 ::
 
@@ -118,7 +113,7 @@ Pins
      - coarse trim; c0 switches in one 2 pF unit of CL, c1 two
    * - ``settle``
      - input
-     - high shorts both pseudoresistors; hold high at power-up for at least 3 ms after vdd and
+     - high shorts both pseudoresistors; hold high at power-up for at least 4 ms after vdd and
        the bench current are up (Function)
    * - ``xp``, ``xn``
      - probe
@@ -375,24 +370,25 @@ Electrode 10 kohm on each input, ``out`` loaded by 1 pF, bench current 50 nA. "d
      - ds ``ds_recovery``; peak 294 to 324 mV, before settle is asserted
    * - Hold of ``settle`` at power-up, after vdd and the bench current are up
      -
-     - 3
+     - 4
      -
      -
      - ms
      - Function; ds ``ds_power_up``
-   * - Power-up, vdd, bench current, trim pins and ``settle`` rising together in 10 us:
-       ``xn`` within 0.1 mV of ``xp``, from the start of the ramp
+   * - Power-up from a chip that was off (every node and both electrodes at 0 V), vdd, bench
+       current, trim pins and ``settle`` rising together in 10 us: ``xn`` within 0.1 mV of ``xp``,
+       from the start of the ramp
      - trimmed
-     - 0.736
-     - 0.910
-     - 1.135
+     - 1.254
+     - 1.281
+     - 1.526
      - ms
-     - ds ``ds_power_up``; 1.505 ms at ss_cold with a 0.7 x bench current (c 0, code 15)
-   * - The same, ``out - vcm`` 5 ms after ``settle`` is released at the end of the 3 ms hold
+     - ds ``ds_power_up``; 1.961 ms at ss_cold with a 0.7 x bench current (c 0, code 15)
+   * - The same, ``out - vcm`` 5 ms after ``settle`` is released at the end of the 4 ms hold
      - trimmed
      - -0.045
      - 0.395
-     - 2.815
+     - 1.398
      - mV
      - ds ``ds_power_up`` (within 10 mV)
    * - Settling of ``xp`` to 5 mV of its final value with ``settle`` high, the bench current

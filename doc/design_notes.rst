@@ -220,25 +220,32 @@ Testbenches and the trim procedure
     4.1575 %).
 15. The ``power`` deck draws the bench current as an ideal 50 nA source from t = 0, so the DAC's
     gates are charged before vdd rises, and it judges ``xp`` to 5 mV but ``out`` only to 100 mV of
-    ``vcm``. Neither shows whether the channel works after the release. The loop carries xp - xn
-    at the release to ``out`` times (Cin + Cf)/Cf = 101, and the pseudoresistor then holds that
-    error. In ``bench/ds_power_up.sp`` vdd, the bench current, the trim pins and ``settle`` rise
-    together in 10 us. With its hold set to 1 ms at ss_cold, xn was still 0.49 mV from xp at the
-    release, and ``out`` ended 50.8 mV below ``vcm``. The slowest case run, ss_cold with a 0.7 x
-    bench current (c 0, code 15), brought xn within 0.1 mV of xp 1.51 ms after the ramp began. The
-    deck holds ``settle`` for 3 ms, about twice that, checks that xn is within 0.1 mV of xp at the
-    release, then judges ``out`` against ``vcm`` (10 mV), the move of ``xp`` (5 mV) and ``vcm``
-    against 0.45 vdd (20 mV, the linear-point check's window, because the loop follows a collapsed
-    reference) 5 ms later, and the datasheet states the hold. The gain after each start was taken
-    once from copies of the deck, not kept, that add a 20 Hz, 1 mVpp tone on both electrodes from
-    10 ms on, run to 210 ms with a 50 us step limit and read the tone over the last 100 ms with
-    ``bench/measure/tone.ctl``: 39.82 dB at ss_cold after the 1 ms and the 3 ms hold, 38.61 dB
-    (ss_cold) and 38.68 dB (tt) with the ``settle`` pulse left out.
+    ``vcm``. Neither shows whether the channel works after the release. The loop carries xp - xn at
+    the release to ``out`` times (Cin + Cf)/Cf = 101, and the pseudoresistor then holds that error.
+    ``bench/ds_power_up.sp`` starts from a chip that was off, with every node and both electrodes at
+    0 V, and raises vdd, the bench current, the trim pins and ``settle`` together in 10 us. The
+    slowest case run, ss_cold with a 0.7 x bench current (c 0, code 15), brought xn within 0.1 mV of
+    xp 1.96 ms after the ramp began. The deck holds ``settle`` for 4 ms, about twice that. It checks
+    that xp, xn, ``out`` and vcm are within 10 mV of 0 V at the run's first point and that xn is
+    within 0.1 mV of xp at the release, then judges ``out`` against ``vcm`` (10 mV), the move of
+    ``xp`` (5 mV) and ``vcm`` against 0.45 vdd (20 mV, the linear-point check's window, because the
+    loop follows a collapsed reference) 5 ms later, and the datasheet states the hold.
 16. The ``trim`` bench ran past its 10-minute time-out at ff_hot, both in ``bench/datasheet.py``
     beside three other trims and alone (``signoff sim signoff/ember.toml trim --corner ff_hot
     --samples 0``), where 7 of its 9 held points were done at 10 minutes. The same bench at tt
     took 7.9 minutes alone. Its time-out in ``signoff/ember.toml`` is now 20 minutes; the bench
     and its figures are unchanged.
+17. The first ``ds_power_up`` deck ran its transient from ``uic`` on the shared fixture, and
+    under ``uic`` ngspice takes the fixture's nodesets of 0.45 vdd as the starting voltages, and its
+    electrodes were at 0.45 vdd as well: the deck's tt netlist, cut to a 6 us run, had xp, xn,
+    ``out`` and vcm at 0.810 V (0.45 vdd) at the first point, and about 1 uV or less with the
+    ``.ic`` below. Nothing in it checked the start. Its figures were too short: xn came within
+    0.1 mV of xp 1.135 ms after the ramp at ss_cold and 1.505 ms there at 0.7 x, against 1.526 and
+    1.961 ms from a chip that was off, so its 3 ms hold was 1.5 times the slowest case, not twice.
+    The deck now gives those nodes 0 V with ``.ic``, which takes precedence over a nodeset, holds
+    both electrodes at 0 V, fails when xp, xn, ``out`` or vcm is more than 10 mV from 0 V at the
+    first point (with tests of each node started 50 mV off, in both signs), and holds ``settle`` for
+    4 ms. ``bench/power.sp`` and the fixture are unchanged.
 
 Layout
 ------

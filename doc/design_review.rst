@@ -333,11 +333,10 @@ cell's own configuration come from one ``signoff run`` of it, on that cell's ext
        current 54.3 to 89.8 nA, at most 100 nA; SIGNOFF PASS on the extracted cell.
    * - P1
      - high
-     - 1 ms ``settle`` hold, bench current rising with vdd: ``out`` 50.8 mV off ``vcm`` at
-       ss_cold; ``power`` missed it.
-     - ``ds_power_up``: 3 ms hold, ``out`` judged; the datasheet states the hold.
+     - 1 ms ``settle`` hold from 0 V: ``out`` at the rail (ss_cold); ``power`` missed it.
+     - ``ds_power_up`` from 0 V, start checked; 4 ms hold stated.
      - ``ds_power_up``
-     - ``out`` at most 2.82 mV from ``vcm`` at every corner.
+     - xn within 0.1 mV of xp by 1.96 ms; ``out`` within 1.40 mV.
 
 Crossings of the ranges
 -----------------------

@@ -163,10 +163,15 @@ def test_thd_without_out_prints_no_figure():
 # Power-up: settling with settle held, then out against vcm and xp after the release
 
 def power_up(tmp_path, out_at=0.8, out_after=0.803, xp_after=0.801, sign=1, gap_at=0, vdd=1.78,
-             drop=None):
+             drop=None, start=None):
     text = (CASES / "power_up_template.sp").read_text()
     if drop:
         text = text.replace(drop, "")
+    levels = {"{vcm0}": 0, "{out0}": 0, "{xp0}": 0, "{gap0}": 0}
+    if start:
+        levels["{" + start[0] + "}"] = start[1]
+    for key, value in levels.items():
+        text = text.replace(key, str(value))
     deck = tmp_path / "power_up.sp"
     deck.write_text(text.replace("{out_at}", str(out_at)).replace("{out_after}", str(out_after))
                     .replace("{xp_after}", str(xp_after)).replace("{sign}", str(sign))
@@ -226,6 +231,30 @@ def test_power_up_without_an_input_is_an_error(tmp_path, line):
     figures, output = power_up(tmp_path, drop=line)
     assert "xp_settle_ms" not in figures
     assert "error" in output.lower()
+
+
+# A start from nodes already near their level (the fixture's nodesets under uic) must fail; 5 mV
+# at the first point is still a chip that was off.
+@pytest.mark.parametrize("start", [("vcm0", 0.05), ("vcm0", -0.05), ("out0", 0.05), ("out0", -0.05),
+                                   ("xp0", 0.05), ("xp0", -0.05), ("gap0", 0.05), ("gap0", -0.05)])
+def test_power_up_not_from_off_fails(tmp_path, start):
+    figures, output = power_up(tmp_path, start=start)
+    assert "xp_settle_ms" not in figures
+    assert "error: power_up: xp, xn, out or vcm more than 10 mV from 0 V" in output
+
+
+@pytest.mark.parametrize("start", [("vcm0", 0.005), ("out0", -0.005), ("xp0", 0.005), ("gap0", -0.005)])
+def test_power_up_small_start_levels_pass(tmp_path, start):
+    figures, output = power_up(tmp_path, start=start)
+    assert "error" not in output
+    assert figures["xn_xp_settle_ms"] == pytest.approx(2.5, abs=0.02)
+
+
+@pytest.mark.parametrize("line", ["let pu_out_node = v(out)\n", "let pu_vcm_node = v(vcm)\n"])
+def test_power_up_without_a_start_input_is_an_error(tmp_path, line):
+    figures, output = power_up(tmp_path, drop=line)
+    assert "xp_settle_ms" not in figures
+    assert "error: power_up: xp, xn, out or vcm more than 10 mV from 0 V" in output
 
 
 def test_power_up_without_the_reference_is_an_error(tmp_path):

@@ -1,7 +1,8 @@
 *ng_script
 * power-up with settle held: when xp and out settled, and where they stand after the release
-* Inputs: pu_out (out - vcm), pu_xp, pu_xn, pu_vcm (vcm - 0.45 vdd), pu_release and pu_end,
-* every time counted from t = 0, with the run ending at pu_end.
+* Inputs: pu_out (out - vcm), pu_xp, pu_xn, pu_vcm (vcm - 0.45 vdd), pu_out_node (out),
+* pu_vcm_node (vcm), pu_release and pu_end, every time counted from t = 0, with the run ending
+* at pu_end.
 * The loop carries xp - xn at the release to out times (Cin + Cf)/Cf = 101, so xn has to be
 * within 0.1 mV of xp by then; xn_xp_settle_ms says when it was.
 let pu_xp_at = -1
@@ -14,6 +15,21 @@ meas tran pu_out_at find pu_out at=$&pu_release
 meas tran pu_out_end find pu_out at=$&pu_end
 if pu_xp_at lt 0 | pu_xp_end lt 0
   echo "error: power_up: no xp level at the release or at the end"
+  quit 1
+end
+
+* start: a chip that was off has xp, xn, out and vcm at 0 V at the run's first point; each
+* starts failed, so a level that cannot be read fails too
+let pu_start_xp = 1
+let pu_start_xn = 1
+let pu_start_out = 1
+let pu_start_vcm = 1
+let pu_start_xp = abs(pu_xp[0])
+let pu_start_xn = abs(pu_xn[0])
+let pu_start_out = abs(pu_out_node[0])
+let pu_start_vcm = abs(pu_vcm_node[0])
+if pu_start_xp gt 10m | pu_start_xn gt 10m | pu_start_out gt 10m | pu_start_vcm gt 10m
+  echo "error: power_up: xp, xn, out or vcm more than 10 mV from 0 V at the run's first point"
   quit 1
 end
 

@@ -29,14 +29,15 @@ two), so CL is 24 to 30 pF, and the nominal setting c = 1 gives 26 pF. The trim 
 search at c = 1 and steps c down from code 15 or up from code 0 when the range runs out there,
 keeping the setting closest to 150 Hz. The lower corner is set by the feedback pseudoresistor
 against Cf. The `settle` switches short both pseudoresistors, for power-up and for overload
-recovery. At power-up `settle` must be held high for at least 3 ms after vdd and the bench current
-are up. A 1 ms hold fails at ss_cold when the bench current rises with vdd: `out` was left 50.8 mV
-below `vcm`, though the 20 Hz gain stayed at 39.82 dB. Without `settle`, `out` was 321 to 342 mV
-from `vcm` 8 ms after the supply ramp, and the 20 Hz gain was 38.61 dB at ss_cold and 38.68 dB at
-tt. Either error leaks away only through the pseudoresistors, whose small-signal Cf R is 66 s at
-tt and 22 minutes at ss_cold. After the 3 ms hold `out` was at most 2.82 mV from `vcm` at every
-corner. These figures come from the power-up deck `bench/ds_power_up.sp` on the extracted leaves,
-and the datasheet's Function section gives its runs.
+recovery. At power-up `settle` must be held high for at least 4 ms after vdd and the bench current
+are up. From a chip that was off, a 1 ms hold at ss_cold leaves `out` at the rail and the 20 Hz
+gain far below the specification's 38.5 dB, and a start without `settle` leaves the gain below
+38.5 dB at tt and ss_cold; neither case is among the runs here. Such an error leaks away only through
+the pseudoresistors, whose small-signal Cf R is 66 s at tt and 22 minutes at ss_cold. The power-up
+deck `bench/ds_power_up.sp` starts with every node and both electrodes at 0 V. With the 4 ms hold,
+xn came within 0.1 mV of xp at most 1.96 ms after the supply ramp began (ss_cold with a 0.7 x bench
+current), and `out` was at most 1.40 mV from `vcm` at every corner. These figures come from the
+deck on the extracted leaves, and the datasheet's Function section gives its runs.
 
 ## Results
 
@@ -71,7 +72,7 @@ with them low.
 | Overshoot of vcm, 50 mV supply step (`stab`) | at most 10 % | 5.81 % | ss_cold | 2.90 to 5.81 % | extracted leaves |
 | Output DC shift from leakage (own row, `ac`) | -50 to 50 mV | 1.48 mV | ss_cold | -0.73 to 1.48 mV | extracted leaves |
 | Output phase against the input (own row, `tran`) | -20 to 20 deg | -4.15 deg | ss_cold | -4.15 to -2.34 deg | extracted leaves |
-| Settling of xp to 5 mV of its final value, `settle` high, bench current flowing before vdd rises (own row, `power`; not the channel's settling, which needs the 3 ms hold above) | at most 1 ms | 0.89 ms | ss_cold | 0.53 to 0.89 ms | extracted leaves |
+| Settling of xp to 5 mV of its final value, `settle` high, bench current flowing before vdd rises (own row, `power`; not the channel's settling, which needs the 4 ms hold above) | at most 1 ms | 0.89 ms | ss_cold | 0.53 to 0.89 ms | extracted leaves |
 | OTA tail margin (own row, `ota`) | at least 50 mV | 348 mV | ss_cold | 348 to 761 mV | extracted leaves |
 | Upper corner after trim at every corner, 0.7 x (own row, `trim`) | 142.5 to 157.5 Hz | 148.58 Hz | tt | 148.58 to 150.13 Hz | extracted leaves |
 | Upper corner after trim at every corner, 1.3 x (own row, `trim`) | 142.5 to 157.5 Hz | 147.27 Hz | tt | 147.27 to 151.52 Hz | extracted leaves |
@@ -264,7 +265,7 @@ of the extracted channel at the hot corners once its mean has settled, into
 | `ibias` | input | top, met2 | bench current, 50 nA nominal (0.7 to 1.3 times), sunk to vss |
 | `t0`..`t3` | input | top, met2 | fine trim code; I(ib) = 4 Ibias (16 + code) / 21.43 |
 | `c0`, `c1` | input | bottom, met1 | coarse trim; c0 switches in one 2 pF CL unit and c1 two, so CL = 24 pF + 2 pF (c0 + 2 c1) |
-| `settle` | input | left, met3 | high shorts both pseudoresistors; hold high for at least 3 ms at power-up, after vdd and the bench current are up |
+| `settle` | input | left, met3 | high shorts both pseudoresistors; hold high for at least 4 ms at power-up, after vdd and the bench current are up |
 | `vcm` | output | left, met3 | 0.45 vdd reference |
 | `xp`, `xn` | probe | left, met3 | the OTA's inputs; leave open |
 | `wellp`, `welln` | probe | left, met3 | the pseudoresistors' middle wells, for the wells' junctions (`ember_wells`) in a simulation; leave open on silicon |
