@@ -31,7 +31,7 @@ The runs behind the figures:
 - ``make datasheet``: ``bench/datasheet.py`` runs the ``trim`` and ``model`` benches and the plain
   decks ``bench/ds_rejection.sp``, ``ds_noise.sp``, ``ds_thd.sp``, ``ds_recovery.sp``, ``power.sp``,
   ``ds_power_up.sp`` and ``ac.sp`` through ``signoff sim`` at each corner on the extracted leaves,
-  and writes every figure, and any run that failed, to ``doc/datasheet_results.rst`` (44 runs, none
+  and writes every figure, and any run that failed, to ``doc/datasheet_results.rst`` (45 runs, none
   failed);
   ``model/records.py`` writes the model's long records to ``doc/model_records.rst``;
   ``doc/datasheet_plots.py`` draws the curves.
