@@ -1,7 +1,7 @@
 * power-up measurement on known levels: vcm at 0.8 V from 0.1 ms, out within 10 mV of vcm from
 * 1.2 ms, xp within 5 mV of its level at the release from 2.0 ms, xn within 0.1 mV of xp from
 * 2.5 ms, settle released at 3 ms; vcm is 0.45 vdd at vdd = 1.78 V; every node starts at 0 V
-* unless a start level ({vcm0}, {out0}, {xp0}, {gap0}) moves it
+* unless a test sets its start level
 vvcm vcm 0 pwl(0 {vcm0} 0.1m 0.8)
 vvdd vdd 0 dc {vdd}
 vout out 0 pwl(0 {out0} 0.2m 0.5 1.2m 0.79 1.3m {out_at} 3m {out_at} 3.1m {out_after} 8m {out_after})
